@@ -1,0 +1,48 @@
+* weldo_ea
+
+.subckt weldo_ea VIN VOUT VSS VREF VFB IB_EA IB_DRV IBUF HOLD N2 VG
+
+* stage 1 tail, 12:1 mirror of IB_EA from VOUT
+XMP1 IB_EA IB_EA VOUT VOUT sg13_lv_pmos w=2u l=2u ng=1
+XMP2 TAIL IB_EA VOUT VOUT sg13_lv_pmos w=24u l=2u ng=12
+
+* input pair, 20 um2 each for 0.5 mV sigma; VFB on the diode side keeps n1 in phase with VFB
+XMIN1 D1 VFB TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
+XMIN2 HOLD VREF TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
+
+* mirror, 50 um2 each
+XMM1 D1 D1 VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
+XMM2 HOLD D1 VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
+
+* stage 2 common source; short channel keeps the n1 pole high
+XMCS Y HOLD VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2
+* cascode from VOUT shields the lv drain from N2
+XMCA N2 VOUT Y VSS sg13_hv_nmos w=4u l=0.45u ng=1
+
+* gain-setting load to VSS, 125 kohm
+XRL N2 VSS VSS rppd w=0.5u l=237u b=0
+
+* stage 2 source, 9:1 cascoded mirror of IB_DRV
+XMD1 PA PA VIN VIN sg13_hv_pmos w=2u l=2u ng=1
+XMD2 IB_DRV IB_DRV PA PA sg13_hv_pmos w=1u l=1u ng=1
+XMS1 X PA VIN VIN sg13_hv_pmos w=18u l=2u ng=3
+XMS2 N2 IB_DRV X X sg13_hv_pmos w=9u l=1u ng=3
+
+* buffer follower, body at its own source so VIN stays off VG
+* wide so that VG can fall below 0.95 V in a short
+XMBF VSS N2 VG VG sg13_hv_pmos w=160u l=0.4u ng=16
+
+* buffer pull-up, 10:1 of IB_DRV plus 1:1 of IBUF; single devices for headroom at 3.0 V
+XMPU1 VG PA VIN VIN sg13_hv_pmos w=20u l=2u ng=4
+XMB1 IBUF IBUF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
+XMPU2 VG IBUF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
+
+* wire loads
+XCW2 TAIL VSS cparasitic c=5f
+XCW3 D1 VSS cparasitic c=5f
+XCW4 HOLD VSS cparasitic c=5f
+XCW5 Y VSS cparasitic c=3f
+XCW6 PA VSS cparasitic c=5f
+XCW7 X VSS cparasitic c=3f
+
+.ends weldo_ea
