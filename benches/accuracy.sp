@@ -11,7 +11,7 @@ xidle l0 l1 l2 l3 sh te idle
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
 xc vout 0 cpart c=1u
 iload vout 0 0
-.nodeset v(vout)=1.2 v(xdut.vg)=2.2 v(xdut.n2)=1.4
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
 .control
 let errs = vector(4)
 let good = 0

@@ -35,7 +35,12 @@ XMBF VSS N2 VG VG sg13_hv_pmos w=160u l=0.4u ng=16
 * buffer pull-up, 10:1 of IB_DRV plus 1:1 of IBUF; single devices for headroom at 3.0 V
 XMPU1 VG PA VIN VIN sg13_hv_pmos w=20u l=2u ng=4
 XMB1 IBUF IBUF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
-XMPU2 VG IBUF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
+XMPU2 VG IBF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
+
+* IBUF filter, 1 Mohm and 2 pF at 80 kHz
+* IBUF follows the sense current, which follows VG, so an unfiltered copy closes a positive loop through the buffer that rings in a short
+XRF IBUF IBF VSS rhigh w=0.5u l=368u b=0
+XCF IBF VIN cap_cmim w=36u l=36u
 
 * wire loads
 XCW2 TAIL VSS cparasitic c=5f
@@ -44,5 +49,6 @@ XCW4 HOLD VSS cparasitic c=5f
 XCW5 Y VSS cparasitic c=3f
 XCW6 PA VSS cparasitic c=5f
 XCW7 X VSS cparasitic c=3f
+XCW8 IBF VSS cparasitic c=3f
 
 .ends weldo_ea

@@ -1,0 +1,29 @@
+* weldo load regulation
+.include benches/fixture.spice
+.include netlist/weldo.spice
+vsup vsup 0 {vdd}
+rsup vsup vin 0.2
+vref vrs 0 0.4
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xidle l0 l1 l2 l3 sh te idle
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+xc vout 0 cpart c=1u
+iload vout 0 0
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
+.control
+let r = vector(4)
+op
+let r[0] = v(vout)
+let r[1] = -i(vref)
+echo "vout_start_v = $&v(vout)"
+alter iload dc = 20m
+op
+let r[2] = v(vout)
+let r[3] = 3*v(vref)
+if (abs(r[0] - r[3]) lt 0.03) and (abs(r[2] - r[3]) lt 0.03) and (r[1] gt 50n)
+  let delta = abs(r[2] - r[0])*1000
+  echo "delta_mv = $&delta"
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+* weldo loop gain
+.include benches/fixture.spice
+.include netlist/weldo.spice
+.param cout=1u iload=20m
+vsup vsup 0 {vdd}
+rsup vsup vin 0.2
+vref vrs 0 0.4
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xidle l0 l1 l2 l3 sh te idle
+xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb weldo_core
+* loop opened at the divider's input, where VOUT is milliohms and the divider 120 kohm
+lbreak vout vdiv 1k
+cbreak vdiv vac 1
+vac vac 0 dc 0 ac 1
+xdiv vdiv vfb 0 weldo_divider
+xc vout 0 cpart c={cout}
+iload vout 0 {iload}
+.nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4
+.control
+let r = vector(2)
+op
+let r[0] = v(vout) - 3*v(vref)
+let r[1] = -i(vref)
+echo "vout_start_v = $&v(vout)"
+ac dec 50 10 500meg
+let t = -v(vout)/v(vdiv)
+let tdb = db(t)
+let tph = 180*cph(t)/pi
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph when tdb=0 fall=1
+meas ac t0 find tdb at=10
+if (abs(r[0]) lt 0.03) and (r[1] gt 50n)
+  let pm = 180 + phc
+  echo "pm_deg = $&pm"
+  echo "crossover_hz = $&fc"
+  echo "dc_loop_gain_db = $&t0"
+end
+.endc
+.end

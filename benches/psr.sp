@@ -1,0 +1,40 @@
+* weldo supply rejection
+.include benches/fixture.spice
+.include netlist/weldo.spice
+vsup vsup 0 dc {vdd} ac 1
+rsup vsup vin 0.2
+vref vrs 0 0.4
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xidle l0 l1 l2 l3 sh te idle
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+xc vout 0 cpart c=1u
+iload vout 0 1m
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
+.control
+let r = vector(8)
+op
+let r[0] = v(vout) - 3*v(vref)
+let r[1] = -i(vref)
+echo "vout_start_v = $&v(vout)"
+ac lin 1 100k 100k
+let r[2] = mag(v(vout)/v(vin))
+alter iload dc = 20m
+op
+let r[3] = v(vout) - 3*v(vref)
+ac lin 1 100k 100k
+let r[4] = mag(v(vout)/v(vin))
+let r[5] = mag(v(xdut.xcore.n2)/v(vin))
+let r[6] = mag(v(xdut.xcore.vg)/v(vin))
+if (abs(r[0]) lt 0.03) and (abs(r[3]) lt 0.03) and (r[1] gt 50n)
+  let p1 = -20*log10(r[2])
+  let p20 = -20*log10(r[4])
+  let an2 = r[5]
+  let avg = r[6]
+  echo "psr_1ma_db = $&p1"
+  echo "psr_20ma_db = $&p20"
+  echo "alpha_n2 = $&an2"
+  echo "alpha_vg = $&avg"
+end
+.endc
+.end

@@ -1,0 +1,25 @@
+* weldo quiescent current
+.include benches/fixture.spice
+.include netlist/weldo.spice
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vin 0.2
+vref vrs 0 0.4
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xidle l0 l1 l2 l3 sh te idle
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+xc vout 0 cpart c=1u
+.control
+save v(vout) v(vref) i(vref) i(vsup)
+tran 0.1u 2.01m
+meas tran vend find v(vout) at=2.0m
+meas tran vref0 find v(vref) at=2.0m
+meas tran iref0 find i(vref) at=2.0m
+meas tran isup avg i(vsup) from=1.99m to=2.01m
+echo "vout_start_v = $&vend"
+if (abs(vend - 3*vref0) lt 0.03) and (-iref0 gt 50n)
+  let iq = -isup*1e6
+  echo "iq_ua = $&iq"
+end
+.endc
+.end

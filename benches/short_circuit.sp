@@ -1,0 +1,35 @@
+* weldo short circuit
+.include benches/fixture.spice
+.include netlist/weldo.spice
+vsup vsup 0 {vdd}
+rsup vsup vin 0.2
+vref vrs 0 0.4
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xidle l0 l1 l2 l3 sh te idle
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+xc vout 0 cpart c=1u
+iload vout 0 1m
+* short outside the IP, 10 mohm once closed
+vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
+sshort vout sn ctl 0 swshort
+vshort sn 0 0
+.model swshort sw vt=0.5 vh=0 ron=10m roff=1g
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.4
+.control
+save v(vout) v(vref) i(vref) i(vshort)
+tran 20n 60u
+meas tran vstart find v(vout) at=4u
+meas tran vref0 find v(vref) at=4u
+meas tran iref0 find i(vref) at=4u
+meas tran imean avg i(vshort) from=40u to=60u
+meas tran ipp pp i(vshort) from=40u to=60u
+echo "vout_start_v = $&vstart"
+if (abs(vstart - 3*vref0) lt 0.03) and (-iref0 gt 50n)
+  let ishort = imean*1000
+  let ripple = 100*ipp/imean
+  echo "ishort_ma = $&ishort"
+  echo "ripple_pct = $&ripple"
+end
+.endc
+.end
