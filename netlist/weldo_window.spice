@@ -69,11 +69,14 @@ XMHP1 HI_INV HI_STAGE2 VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMHN2 HI_OK_HV HI_INV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMHP2 HI_OK_HV HI_INV VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
-* current limit flag, NOR of ILIM_HV and ENB_HV
+* current limit flag, high only while enabled and limiting
+XMIIP ILIM_HVB ILIM_HV VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+XMIIN ILIM_HVB ILIM_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* NOR of ILIM_HVB and ENB_HV
 * series pmos doubled for a symmetric edge
-XMIP1 ILIM_NOR ILIM_HV VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
+XMIP1 ILIM_NOR ILIM_HVB VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 XMIP2 ILIM_OK_HV ENB_HV ILIM_NOR VIN sg13_hv_pmos w=4u l=0.4u ng=1
-XMIN1 ILIM_OK_HV ILIM_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMIN1 ILIM_OK_HV ILIM_HVB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMIN2 ILIM_OK_HV ENB_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * flag down-shift
@@ -113,6 +116,7 @@ XCW15 HI_STAGE2 VSS cparasitic c=5f
 XCW16 HI_INV VSS cparasitic c=3f
 XCW17 HI_OK_HV VSS cparasitic c=10f
 XCW18 ILIM_NOR VSS cparasitic c=2f
+XCW23 ILIM_HVB VSS cparasitic c=3f
 XCW19 ILIM_OK_HV VSS cparasitic c=10f
 XCW20 LO_SHIFT VSS cparasitic c=3f
 XCW21 HI_SHIFT VSS cparasitic c=3f

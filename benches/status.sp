@@ -1,0 +1,75 @@
+* weldo status word
+.include benches/fixture.spice
+.include netlist/weldo.spice
+.param vout_target=1.2
+vsup vsup 0 {vdd}
+rsup vsup vin 0.2
+vref vrs 0 {vout_target/3}
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short test_en lo hi il weldo
+xc vout 0 cpart c=1u
+
+* tester clock, reset and start
+vclk clk_src 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+vrst rst_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
+vstart start_src 0 pwl(0 0 5.2u 0 5.201u {vddd} 10.2u {vddd} 10.201u 0)
+rclk clk_src clk 100
+rrst rst_src rst_n 100
+rstart start_src start 100
+cclk clk 0 10f
+crst rst_n 0 10f
+cstart start 0 10f
+clo lo 0 10f
+chi hi 0 10f
+cil il 0 10f
+
+* sequencer, compiled by make rtl; ngspice lower-cases the path, so it stays relative to the run folder
+ain [clk rst_n start lo hi il] [d_clk d_rst_n d_start d_lo d_hi d_il] seq_adc
+aseq [d_clk d_rst_n d_start d_lo d_hi d_il]
++ [d_load3 d_load2 d_load1 d_load0 d_short d_test_en
++ d_status6 d_status5 d_status4 d_status3 d_status2 d_status1 d_status0 d_done] seq_ivl
+aout [d_load3 d_load2 d_load1 d_load0 d_short d_test_en
++ d_status6 d_status5 d_status4 d_status3 d_status2 d_status1 d_status0 d_done]
++ [load3_drv load2_drv load1_drv load0_drv short_drv test_en_drv
++ status6 status5 status4 status3 status2 status1 status0 done] seq_dac
+.model seq_adc adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
+.model seq_ivl d_cosim(simulation="ivlng" sim_args=["../../../../../../build/weldo_seq_cosim.vvp"] delay=1n)
+.model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n)
+
+* sequencer outputs through 100 ohm
+rl3 load3_drv load3 100
+rl2 load2_drv load2 100
+rl1 load1_drv load1 100
+rl0 load0_drv load0 100
+rsh short_drv short 100
+rte test_en_drv test_en 100
+
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.1 v(xdut.xcore.n2)=1.4
+.control
+save v(vout) v(vref) i(vref) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
+tran 20n 360u
+meas tran vstart find v(vout) at=2u
+meas tran vref0 find v(vref) at=2u
+meas tran iref0 find i(vref) at=2u
+meas tran vlogic find v(vddd) at=355u
+let code = vector(8)
+let k = 0
+foreach node status0 status1 status2 status3 status4 status5 status6 done
+  meas tran bit find v($node) at=355u
+  let code[k] = bit gt 0.5*vlogic
+  let k = k + 1
+end
+let word = code[0] + 2*code[1] + 4*code[2] + 8*code[3] + 16*code[4] + 32*code[5] + 64*code[6]
+echo "vout_start_v = $&vstart"
+echo "status_word = $&word"
+let dn = code[7]
+echo "done = $&dn"
+if (abs(vstart - 3*vref0) lt 0.03) and (-iref0 gt 50n) and (dn eq 1)
+  let acc = word eq 127
+  let rej = word ne 127
+  echo "accepted = $&acc"
+  echo "rejected = $&rej"
+end
+.endc
+.end
