@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 
-.PHONY: all rtl clean
+.PHONY: all rtl clean test function
 
 all: rtl
 
@@ -18,3 +18,14 @@ build/weldo_seq_cosim.vvp: rtl/weldo_seq_cosim.sv rtl/weldo_seq.sv
 
 clean:
 	rm -rf build
+
+PYTHON ?= /usr/bin/python3
+
+
+# the project's own tests
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole circuit with a toggling load at the typical corner
+function: rtl
+	signoff sim signoff/weldo.toml function --corner tt

@@ -17,19 +17,19 @@ let errs = vector(4)
 let good = 0
 let k = 0
 foreach vs 3.0 3.6
-  foreach il 0 20m
-    alter vsup dc = $vs
-    alter iload dc = $il
-    op
-    let e = v(vout) - 3*v(vref)
-    let ib = -i(vref)
-    if k eq 0
-      echo "vout_start_v = $&v(vout)"
-    end
-    if (abs(e) lt 0.03) and (ib gt 50n)
+  alter vsup dc = $vs
+  dc iload 0 20m 1m
+  if k eq 0
+    let v0 = v(vout)[0]
+    echo "vout_start_v = $&v0"
+  end
+  let e = v(vout) - 3*v(vref)
+  let ib = -i(vref)
+  foreach n 0 20
+    if (abs(e[$n]) lt 0.03) and (ib[$n] gt 50n)
       let good = good + 1
     end
-    let errs[k] = e*1000
+    let errs[k] = e[$n]*1000
     let k = k + 1
   end
 end

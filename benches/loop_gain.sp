@@ -30,6 +30,20 @@ let tph = 180*cph(t)/pi
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph when tdb=0 fall=1
 meas ac t0 find tdb at=10
+
+* internal poles, where each stage falls 3 dB below its gain at 10 Hz
+let g_n1 = db(v(xcore.hold)/v(vfb))
+let g_n2 = db(v(xcore.n2)/v(xcore.hold))
+let g_vg = db(v(xcore.vg)/v(xcore.n2))
+meas ac a_n1 find g_n1 at=10
+meas ac a_n2 find g_n2 at=10
+meas ac a_vg find g_vg at=10
+let l_n1 = a_n1 - 3
+let l_n2 = a_n2 - 3
+let l_vg = a_vg - 3
+meas ac pole_n1_hz when g_n1=l_n1 fall=1
+meas ac pole_n2_hz when g_n2=l_n2 fall=1
+meas ac pole_vg_hz when g_vg=l_vg fall=1
 if (abs(r[0]) lt 0.03) and (r[1] gt 50n)
   let pm = 180 + phc
   echo "pm_deg = $&pm"

@@ -1,11 +1,11 @@
 * weldo start-up
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param cout=1u
+.param cout=1u rref=1k
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vin 0.2
 vref vrs 0 0.4
-rref vrs vref 1k
+rref vrs vref {rref}
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo

@@ -1,14 +1,14 @@
 * weldo status word
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param vout_target=1.2
+.param vout_target=1.2 cout=1u
 vsup vsup 0 {vdd}
 rsup vsup vin 0.2
 vref vrs 0 {vout_target/3}
 rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
 xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short test_en lo hi il weldo
-xc vout 0 cpart c=1u
+xc vout 0 cpart c={cout}
 
 * tester clock, reset and start
 vclk clk_src 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)

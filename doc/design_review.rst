@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. Each fault below was shown with a worked case at
+the worst corner. Later cases from a second reading of the plan are listed as
+DR-10 to DR-13. The last column names the bench, row or run that covers the
+fault in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - A stage 2 load from VIN above a cascode lets N2 follow VIN, so PSR at
+       100 kHz with 1 uF is near 37 dB and line regulation 9 to 14 mV.
+     - high
+     - The gain-setting load of N2 (125 kohm of rppd) returns to VSS. N2 is fed
+       from VIN only through a cascoded hv PMOS source, and VG only through
+       single hv PMOS current sources. The buffer's body is tied to VG.
+     - psr_1ma, psr_20ma; the psr bench prints alpha_n2 and alpha_vg;
+       output_error rows at 3.0 and 3.6 V
+   * - DR-2
+     - The limit loop needs a dominant pole near 50 kHz. At N2 it would pull
+       the main loop's N2 pole below crossover; without one the limit rings.
+     - high
+     - The limit amplifier's output carries 2.4 pF inside weldo_ilim and
+       reaches N2 through one hv NMOS drain of about 5 fF.
+     - phase_margin (weldo_ilim attached and idle), short_circuit, ilim_stable
+   * - DR-3
+     - Poles at 12 MHz, 50 dB of gain and 0.47 uF at 20 mA leave 27 to 42
+       degrees of margin once the VFB pole and a 20 uA buffer on 6 pF of gate
+       are counted.
+     - high
+     - Stage 1 runs at 24 uA for an n1 pole near 18 MHz, the divider's
+       feed-forward capacitor is twice the input pair's gate load, and the
+       buffer current follows the load through IBUF.
+     - phase_margin at every corner
+   * - DR-4
+     - The follower cannot sink, so a restart or power-up overshoot bleeds
+       away at 25 uA/COUT and an early window check rejects a good part.
+     - medium
+     - LOAD0 is on during step 0 and as SHORT is released, the recovery check
+       is read at 5 mA, start-up error is read 1 ms after the ramp and
+       quiescent current 2 ms after it.
+     - status rows, startup_settles, quiescent
+   * - DR-5
+     - A deck whose operating point lands in the zero-current state reports a
+       few nA of quiescent current and over 80 dB of PSR, both passing.
+     - medium
+     - Every bench prints its figures only when VOUT is within 30 mV of
+       3 VREF and the VREF pull-down, a copy of the bias current, is above
+       50 nA.
+     - tests/test_guards.py, which runs the psr and quiescent benches with the
+       pass device held off and requires no figure
+   * - DR-6
+     - An open VREF is pulled toward VOUT by the pair's gate current, and VOUT
+       climbs to 2.0 to 2.5 V, over the lv rating.
+     - medium
+     - weldo_bias sinks about 0.1 uA from VREF. VWLO is pulled up and VWHI
+       down inside weldo_window.
+     - an open-VREF start-up run, not yet recorded (pending row dr6_open_vref)
+   * - DR-7
+     - A pass device at L = 0.45 um holds 3.6 V in a short at 30 to 60 mA, and
+       VG - VOUT can reach 3.4 V at the start of a short.
+     - medium
+     - Pass and sense devices are drawn at L = 0.6 um. Three hv diodes clamp
+       VG - VOUT below 3.0 V at 100 uA.
+     - short_circuit; the SWSOA run is not yet recorded (pending row
+       dr7_swsoa)
+   * - DR-8
+     - Every systematic error of the limit pushes it up, and ff_hot with
+       mismatch reaches 56 to 61 mA.
+     - medium
+     - A local loop in weldo_ilim holds the sense drain 0.23 to 0.30 V below
+       VIN, the limit is centred at 40 mA, and the pass device is split into
+       15 instances so that its ratio to the sense finger stays 1:150.
+     - short_circuit, short_circuit_3sigma
+   * - DR-9
+     - A window flag stuck at its passing level is never exercised.
+     - low
+     - Step 0 requires all three flags low with TEST_EN low, and step 5
+       requires WIN_LO_OK low beside ILIM_OK high. A WIN_HI_OK comparator
+       stuck high is still not caught, because no step drives VOUT above
+       VWHI.
+     - logic_bench (stuck-flag cases), status rows
+   * - DR-10
+     - With VDDD absent, the gates of the short and load switches float and
+       the TEST_EN shifter has no valid input.
+     - medium
+     - Every switch gate has a rhigh pull-down to VSS and TEST_EN a 1 Mohm
+       pull-down inside weldo_window, so the test block stays off.
+     - a block run of weldo_window with VDDD at 0 V, and start-up and
+       quiescent runs of the whole circuit with VDDD at 0 V (design notes)
+   * - DR-11
+     - A current-limit flag that reads high at normal load, with no limit at
+       all, passes the test sequence.
+     - medium
+     - STATUS[1] to STATUS[4] and STATUS[6] require ILIM_OK low.
+     - logic_bench, case ILIM_OK stuck high
+   * - DR-12
+     - A 40 mV power-up overshoot on 1 uF is still above VWHI at step 1 and
+       rejects a good part.
+     - medium
+     - LOAD0 is on during step 0 with TEST_EN low, so 5 mA removes the
+       overshoot before step 1.
+     - logic_bench (load codes of every step), status rows
+   * - DR-13
+     - Load regulation and model agreement had only an upper bound on a
+       figure of undefined sign, so a 25 mV drop read as -25 mV and passed.
+     - medium
+     - delta_mv is the absolute change of VOUT from 0 to 20 mA. The model's
+       psr_error_db will be the larger absolute difference at 1 and 20 mA.
+     - load_regulation; the model is not built yet (pending row model)
