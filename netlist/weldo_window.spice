@@ -48,6 +48,8 @@ XMLN LO_STAGE1 LO_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMLG LO_STAGE2 LO_STAGE1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 * clamp holds the output low while disabled
 XMLC LO_STAGE2 ENB_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* 2 Mohm keeper reads low if the bias is lost while enabled
+XRLK LO_STAGE2 VSS VSS rhigh w=0.5u l=735u b=0
 * output buffer
 XMLN1 LO_INV LO_STAGE2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMLP1 LO_INV LO_STAGE2 VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
@@ -64,6 +66,7 @@ XMHM HI_MIRROR HI_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMHN HI_STAGE1 HI_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMHG HI_STAGE2 HI_STAGE1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 XMHC HI_STAGE2 ENB_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRHK HI_STAGE2 VSS VSS rhigh w=0.5u l=735u b=0
 XMHN1 HI_INV HI_STAGE2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMHP1 HI_INV HI_STAGE2 VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 XMHN2 HI_OK_HV HI_INV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
