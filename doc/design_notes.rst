@@ -99,6 +99,13 @@ ILIM_OK polarity
    An inverter on ILIM_HV now makes ILIM_OK high only while enabled and
    limiting.
 
+Window flags with the bias lost
+   With IB_WIN open while enabled, the window's second stages floated and
+   a flag could read high. A 2 Mohm rhigh keeper on each second-stage output
+   now reads low. ``signoff sim signoff/weldo.toml window --corner tt``
+   prints flags_bias_open_max_v below 1 uV at every corner, and the trip
+   points move by less than 0.1 mV.
+
 Gate clamp too high
    Three 10 um diodes clamped VG - VOUT at 3.45 V with 100 uA at tt. At
    40 um they clamp at 2.88 V (tt) and 2.56 V (ff_hot), and leak about 1 uA

@@ -95,8 +95,9 @@ fault in this project.
      - medium
      - Every switch gate has a rhigh pull-down to VSS and TEST_EN a 1 Mohm
        pull-down inside weldo_window, so the test block stays off.
-     - a block run of weldo_window with VDDD at 0 V, and start-up and
-       quiescent runs of the whole circuit with VDDD at 0 V (design notes)
+     - the window bench (flags_vddd_absent_max_v, iin_vddd_absent_na), and
+       start-up and quiescent runs of the whole circuit with VDDD at 0 V
+       (design notes)
    * - DR-11
      - A current-limit flag that reads high at normal load, with no limit at
        all, passes the test sequence.
