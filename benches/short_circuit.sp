@@ -9,7 +9,8 @@ xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
 xc vout 0 cpart c=1u
-iload vout 0 1m
+* the load steps off as the short closes, so the short carries the whole output current
+iload vout 0 pwl(0 1m 5u 1m 5.1u 0)
 * short outside the IP, 10 mohm once closed
 vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
 sshort vout sn ctl 0 swshort

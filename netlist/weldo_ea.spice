@@ -6,7 +6,8 @@
 XMP1 IB_EA IB_EA VOUT VOUT sg13_lv_pmos w=2u l=2u ng=1
 XMP2 TAIL IB_EA VOUT VOUT sg13_lv_pmos w=24u l=2u ng=12
 
-* input pair, 20 um2 each for 0.5 mV sigma; VFB on the diode side keeps n1 in phase with VFB
+* input pair, 20 um2 each for 0.5 mV sigma
+* VFB drives the diode side, so n1 rises with VFB
 XMIN1 D1 VFB TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
 XMIN2 HOLD VREF TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
 
@@ -14,7 +15,8 @@ XMIN2 HOLD VREF TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
 XMM1 D1 D1 VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
 XMM2 HOLD D1 VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
 
-* stage 2 common source; short channel keeps the n1 pole high
+* stage 2 common source, short for a high n1 pole
+* width puts n1 at the mirror's voltage at typical, so the systematic offset stays small
 XMCS Y HOLD VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2
 * cascode from VOUT shields the lv drain from N2
 XMCA N2 VOUT Y VSS sg13_hv_nmos w=4u l=0.45u ng=1
@@ -32,7 +34,8 @@ XMS2 N2 IB_DRV X X sg13_hv_pmos w=9u l=1u ng=3
 * wide so that VG can fall below 0.95 V in a short
 XMBF VSS N2 VG VG sg13_hv_pmos w=160u l=0.4u ng=16
 
-* buffer pull-up, 10:1 of IB_DRV plus 1:1 of IBUF; single devices for headroom at 3.0 V
+* buffer pull-up, 10:1 of IB_DRV plus 1:1 of IBUF
+* single devices, because VIN - VG is only 0.6 V at ss_cold
 XMPU1 VG PA VIN VIN sg13_hv_pmos w=20u l=2u ng=4
 XMB1 IBUF IBUF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XMPU2 VG IBF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
@@ -43,12 +46,12 @@ XRF IBUF IBF VSS rhigh w=0.5u l=368u b=0
 XCF IBF VIN cap_cmim w=36u l=36u
 
 * wire loads
-XCW2 TAIL VSS cparasitic c=5f
-XCW3 D1 VSS cparasitic c=5f
-XCW4 HOLD VSS cparasitic c=5f
-XCW5 Y VSS cparasitic c=3f
-XCW6 PA VSS cparasitic c=5f
-XCW7 X VSS cparasitic c=3f
-XCW8 IBF VSS cparasitic c=3f
+XCW1 TAIL VSS cparasitic c=5f
+XCW2 D1 VSS cparasitic c=5f
+XCW3 HOLD VSS cparasitic c=5f
+XCW4 Y VSS cparasitic c=3f
+XCW5 PA VSS cparasitic c=5f
+XCW6 X VSS cparasitic c=3f
+XCW7 IBF VSS cparasitic c=3f
 
 .ends weldo_ea

@@ -1,0 +1,23 @@
+* weldo stand-in for the tests of the bench measurements
+* VOUT = 3 VREF + line*(VIN - 3.3) - rout*ILOAD, VREF sunk by iref in proportion to VIN up to 3.0 V, VIN loaded by iq
+
+.subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
++ WIN_LO_OK WIN_HI_OK ILIM_OK
+.param line=0 rout=0.5 iq=95u iref=100n
+B1 INNER VSS V=3*V(VREF) + line*(V(VIN) - 3.3)
+R1 INNER VOUT {rout}
+I1 VIN VSS {iq}
+B2 VREF VSS I=iref*min(V(VIN)/3.0, 1)
+R2 VDDD VSS 1meg
+R3 VWLO VSS 1meg
+R4 VWHI VSS 1meg
+R5 LOAD0 VSS 1meg
+R6 LOAD1 VSS 1meg
+R7 LOAD2 VSS 1meg
+R8 LOAD3 VSS 1meg
+R9 SHORT VSS 1meg
+R10 TEST_EN VSS 1meg
+R11 WIN_LO_OK VSS 1meg
+R12 WIN_HI_OK VSS 1meg
+R13 ILIM_OK VSS 1meg
+.ends weldo

@@ -1,0 +1,94 @@
+"""The benches' own measurements, run on a stand-in regulator with known answers."""
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.M)
+
+
+def run_bench(tmp_path, bench, line=0.0, rout=0.5, iq=95e-6, iref=100e-9):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = deck.replace(".include benches/fixture.spice",
+                        f".include {ROOT / 'benches' / 'fixture.spice'}")
+    deck = deck.replace(".include netlist/weldo.spice",
+                        f".include {ROOT / 'tests' / 'cases' / 'standin.spice'}")
+    deck = deck.replace("weldo\n", f"weldo line={line} rout={rout} iq={iq} iref={iref}\n")
+    title, body = deck.split("\n", 1)
+    deck = f"{title}\n.param vdd=3.3 vddd=1.2\n{body}"
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+@pytest.mark.parametrize("rout", [0.5, -0.5])
+def test_load_regulation_is_a_magnitude(tmp_path, rout):
+    figures = run_bench(tmp_path, "load_regulation", rout=rout)
+    assert figures["delta_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_load_regulation_large_drop_voids_the_figure(tmp_path):
+    figures = run_bench(tmp_path, "load_regulation", rout=2.0)
+    assert "vout_start_v" in figures
+    assert "delta_mv" not in figures
+
+
+def test_load_regulation_without_bias_gives_nothing(tmp_path):
+    figures = run_bench(tmp_path, "load_regulation", iref=0)
+    assert "delta_mv" not in figures
+
+
+@pytest.mark.parametrize("line, worst_high, worst_low", [(0.01, 3.0, -8.0), (-0.01, 3.0, -8.0)])
+def test_accuracy_picks_the_extremes_in_both_orders(tmp_path, line, worst_high, worst_low):
+    # errors: line*(vin-3.3) - 0.25*iload, so +-3 mV from the supply and -5 mV at 20 mA
+    figures = run_bench(tmp_path, "accuracy", line=line, rout=0.25)
+    assert figures["err_max_mv"] == pytest.approx(worst_high, abs=0.05)
+    assert figures["err_min_mv"] == pytest.approx(worst_low, abs=0.05)
+
+
+def test_accuracy_out_of_window_gives_nothing(tmp_path):
+    figures = run_bench(tmp_path, "accuracy", rout=2.0)
+    assert "err_max_mv" not in figures and "err_min_mv" not in figures
+
+
+@pytest.mark.parametrize("line, psr", [(0.01, 40.0), (0.1, 20.0)])
+def test_psr_known_coupling(tmp_path, line, psr):
+    figures = run_bench(tmp_path, "psr", line=line, rout=1e-6)
+    assert figures["psr_1ma_db"] == pytest.approx(psr, abs=0.05)
+    assert figures["psr_20ma_db"] == pytest.approx(psr, abs=0.05)
+
+
+@pytest.mark.parametrize("rout, undershoot", [(0.5, 9.95), (1.0, 19.9)])
+def test_undershoot(tmp_path, rout, undershoot):
+    figures = run_bench(tmp_path, "load_step", rout=rout)
+    assert figures["undershoot_mv"] == pytest.approx(undershoot, abs=0.1)
+
+
+def test_undershoot_without_bias_gives_nothing(tmp_path):
+    figures = run_bench(tmp_path, "load_step", iref=0)
+    assert "vout_start_v" in figures and "undershoot_mv" not in figures
+
+
+def test_quiescent_current(tmp_path):
+    figures = run_bench(tmp_path, "quiescent", iq=47e-6)
+    assert figures["iq_ua"] == pytest.approx(47.0, abs=0.2)
+
+
+def test_startup_figures(tmp_path):
+    # the stand-in's VREF sink follows the 0 to 3.3 V ramp in 10 us up to 3.0 V, so it reaches 90 % at 8.18 us
+    figures = run_bench(tmp_path, "startup", rout=1e-3)
+    assert figures["vout_peak_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["settle_error_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["bias_settle_us"] == pytest.approx(8.18, abs=0.05)
+
+
+def test_short_circuit_current(tmp_path):
+    # 24 ohm inside: 1.176 V before the short, 1.2 V / 24.01 ohm in it
+    figures = run_bench(tmp_path, "short_circuit", rout=24.0)
+    assert figures["ishort_ma"] == pytest.approx(49.98, abs=0.05)
+    assert figures["ripple_pct"] == pytest.approx(0.0, abs=0.01)

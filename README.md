@@ -105,4 +105,4 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | benches/ | one ngspice deck a bench, and the shared fixture |
 | signoff/ | weldo.toml, the locked limits and the pending list |
 | doc/ | design review and design notes |
-| tests/ | tests of the bench guards and the logic script, with cases/ |
+| tests/ | tests of the benches' measurements on a stand-in regulator, of their guards with the pass device held off, and of the logic script, with cases/ |
