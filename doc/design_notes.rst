@@ -2,8 +2,11 @@ Design notes
 ============
 
 These notes record the measurements that set the first-cut sizes and every
-design failure met on the way, with its cause and fix. Each figure names the
-command that produced it. ``signoff sim`` runs are from the project root.
+design failure met on the way, with its cause and fix. ``signoff sim`` runs
+are made from the project root. The figures under Failures and fixes come from
+block runs made while designing, with ad hoc decks around one or two blocks at
+tt or ss_cold that are not kept in the project, except where a command is
+named. They explain each change and are not sign-off figures.
 
 Pass device headroom
 --------------------

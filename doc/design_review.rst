@@ -77,8 +77,8 @@ fault in this project.
      - Every systematic error of the limit pushes it up, and ff_hot with
        mismatch reaches 56 to 61 mA.
      - medium
-     - A local loop in weldo_ilim holds the sense drain 0.23 to 0.30 V below
-       VIN, the limit is centred at 40 mA, and the pass device is split into
+     - A local loop in weldo_ilim holds the sense drain a few hundred mV
+       below VIN, the limit is centred at 40 mA, and the pass device is split into
        15 instances so that its ratio to the sense finger stays 1:150.
      - short_circuit, short_circuit_3sigma
    * - DR-9

@@ -34,8 +34,8 @@ sequencer.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the
-whole run `signoff run signoff/weldo.toml` made on 2026-12-23 on this tree,
-which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 °C), ss_cold
+whole run `signoff run signoff/weldo.toml` that `.ci/run` made on 2026-12-23
+in a fresh clone of this tree, which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 °C), ss_cold
 (3.0 V, −40 °C, wcs passives) and ff_hot (3.6 V, 105 °C, bcs passives).
 "Worst" is the worst figure over every corner the row runs at, and "where"
 names that corner.
@@ -50,8 +50,8 @@ names that corner.
 | psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 48.0 dB | ss_cold | met |
 | psr_1ma_stretch, psr_20ma_stretch | ≥ 60 dB | 52.7, 48.0 dB | ss_cold | missed, stretch |
 | undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 4.3 mV | ss_cold | met |
-| short_circuit | 30 to 60 mA | 35.7 to 43.0 mA | ss_cold, ff_hot | met |
-| short_circuit_3sigma (20 samples) | 30 to 60 mA | 34.2 to 44.6 mA | ss_cold, ff_hot | met |
+| short_circuit | 30 to 60 mA | 36.7 to 44.0 mA | ss_cold, ff_hot | met |
+| short_circuit_3sigma (20 samples) | 30 to 60 mA | 35.2 to 45.6 mA | ss_cold, ff_hot | met |
 | ilim_stable | ≤ 10 % | 0.00002 % | ss_cold | met |
 | status_accepts_1v20 | accepted | accepted | every corner | met |
 | status_rejects_1v15, status_rejects_1v25 | rejected | rejected | every corner | met |
@@ -62,10 +62,14 @@ names that corner.
 | bias_startup | ≤ 20 µs | 5.6 µs | ss_cold | met |
 | function_typical, function (2 to 18 mA at 1 MHz, VIN ripple) | ≤ 30 mV | 1.1 mV (tt), 3.1 mV | ff_hot | met |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
+| window_trip_low, window_trip_high (weldo_window alone) | ±5 mV | 0.28, −0.28 mV | tt | met |
+| window_flags_disabled, window_flags_bias_open, window_flags_vddd_absent | ≤ 0.1 V | 12 µV | ff_hot | met |
+| window_ilim_flag | ≥ 0.9 V | 1.08 V | ss_cold | met |
 | model_psr_agreement | ≤ 3 dB | none | | pending, no model yet |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | none | | pending, no flow yet |
 
-The PSR rows are met on the schematic only. The specification asks for them
+The window rows are the project's own and hold the fail-safe cases of the
+window comparator. The PSR rows are met on the schematic only. The specification asks for them
 on the extracted core, which waits for the layout. Everything still open is
 listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -76,7 +80,8 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole run took 6 min 11 s on 8 cores (about 42 CPU minutes). The slowest
+`.ci/run` took 367 s on 8 cores in a fresh clone with an empty HOME, of which
+the sign-off run's spec check took 320 s (about 36 CPU minutes). The slowest
 bench is status, whose runs take up to 135 s each, because the sequencer runs
 through d_cosim for 360 µs of transient.
 
