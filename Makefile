@@ -21,7 +21,6 @@ clean:
 
 PYTHON ?= /usr/bin/python3
 
-
 # the project's own tests
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -14,7 +14,6 @@ xc vout 0 cpart c={cout}
 save v(vout) v(vref) i(vref)
 tran 0.1u 1.01m
 meas tran vpeak max v(vout)
-meas tran t_rise when v(vout)=1.1 cross=1
 meas tran vend find v(vout) at=1.01m
 meas tran vref0 find v(vref) at=1.01m
 meas tran iref0 find i(vref) at=1.01m
