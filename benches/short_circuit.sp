@@ -11,11 +11,11 @@ xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
 xc vout 0 cpart c=1u
 * the load steps off as the short closes, so the short carries the whole output current
 iload vout 0 pwl(0 1m 5u 1m 5.1u 0)
-* short outside the IP, 10 mohm once closed
+* short outside the IP, a conductance ramped to 100 S over 100 ns
+* an ideal switch that snaps shut stalls the time step at some mismatch samples
 vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
-sshort vout sn ctl 0 swshort
+bshort vout sn i=v(vout,sn)*100*v(ctl)
 vshort sn 0 0
-.model swshort sw vt=0.5 vh=0 ron=10m roff=1g
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.4
 .control
 save v(vout) v(vref) i(vref) i(vshort)

@@ -9,7 +9,8 @@ rwlo wls vwlo 1k
 vwhi whs 0 1.23
 rwhi whs vwhi 1k
 vout vout 0 1.2
-vte tes 0 {vddd}
+* the tester drives TEST_EN from VDDD, gain 0 stands for a low level
+ete tes 0 vdds 0 1
 rte tes test_en 100
 vil ils 0 {vdd}
 ril ils ilim_hv 100
@@ -38,7 +39,7 @@ let ilim_ok_limiting_v = v(il)
 echo "ilim_ok_limiting_v = $&ilim_ok_limiting_v"
 
 * disabled, VOUT in the window and limiting
-alter vte dc = 0
+alter ete gain = 0
 op
 let flags_disabled_max_v = max(max(v(lo), v(hi)), v(il))
 let iin_disabled_na = -i(vsup)*1e9
@@ -46,7 +47,7 @@ echo "flags_disabled_max_v = $&flags_disabled_max_v"
 echo "iin_disabled_na = $&iin_disabled_na"
 
 * enabled with the bias lost
-alter vte dc = 1.08
+alter ete gain = 1
 alter vil dc = 0
 alter ibias dc = 0
 op
@@ -56,7 +57,7 @@ echo "flags_bias_open_max_v = $&flags_bias_open_max_v"
 * VDDD absent, TEST_EN held low only by the block
 alter ibias dc = 2u
 alter vddds dc = 0
-alter vte dc = 0
+alter ete gain = 0
 op
 let flags_vddd_absent_max_v = max(max(v(lo), v(hi)), v(il))
 let iin_vddd_absent_na = -i(vsup)*1e9

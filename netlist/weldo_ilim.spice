@@ -17,6 +17,9 @@ XMSUPPLY ISENSE MIRROR_GATE VIN VIN sg13_hv_pmos w=400u l=1u ng=40
 XMCASCODE MIRROR_GATE IB_ILIM ISENSE VIN sg13_hv_pmos w=1u l=1u ng=1
 * 0.5 uA, copy of the bias branch
 XMSINK MIRROR_GATE BIAS_N VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+* Miller capacitor across the supply device splits the two poles of the cascode loop
+* without it the loop rings at 12 MHz in a short and during the recovery ramp
+XCC MIRROR_GATE ISENSE cap_cmim w=13u l=13u
 
 * copy into RS
 * 1:8 of the supply device

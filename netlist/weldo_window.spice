@@ -38,14 +38,14 @@ XMKHI VWHI NBIAS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
 * tail and second-stage load, 4 uA each
 XMLT LO_TAIL PBIAS VIN VIN sg13_hv_pmos w=8u l=2u ng=4
 XMLL LO_STAGE2 PBIAS VIN VIN sg13_hv_pmos w=8u l=2u ng=4
-* input pair 40 um2, 0.7 mV sigma, bulk on the tail to cut the body effect at VIN = 3.0 V
-XMLA LO_MIRROR VWLO LO_TAIL LO_TAIL sg13_hv_pmos w=20u l=2u ng=4
-XMLB LO_STAGE1 VOUT LO_TAIL LO_TAIL sg13_hv_pmos w=20u l=2u ng=4
-* long mirror load, 16 um2 for low offset
-XMLM LO_MIRROR LO_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMLN LO_STAGE1 LO_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+* input pair 80 um2, 0.5 mV sigma, bulk on the tail to cut the body effect at VIN = 3.0 V
+XMLA LO_MIRROR VWLO LO_TAIL LO_TAIL sg13_hv_pmos w=40u l=2u ng=8
+XMLB LO_STAGE1 VOUT LO_TAIL LO_TAIL sg13_hv_pmos w=40u l=2u ng=8
+* long mirror load, 64 um2 for low offset
+XMLM LO_MIRROR LO_MIRROR VSS VSS sg13_hv_nmos w=8u l=8u ng=1
+XMLN LO_STAGE1 LO_MIRROR VSS VSS sg13_hv_nmos w=8u l=8u ng=1
 * twice the mirror at twice its current, no systematic offset
-XMLG LO_STAGE2 LO_STAGE1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMLG LO_STAGE2 LO_STAGE1 VSS VSS sg13_hv_nmos w=16u l=8u ng=2
 * clamp holds the output low while disabled
 XMLC LO_STAGE2 ENB_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * 2 Mohm keeper reads low if the bias is lost while enabled
@@ -60,11 +60,11 @@ XMLP2 LO_OK_HV LO_INV VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * sizes as in the low comparator
 XMHT HI_TAIL PBIAS VIN VIN sg13_hv_pmos w=8u l=2u ng=4
 XMHL HI_STAGE2 PBIAS VIN VIN sg13_hv_pmos w=8u l=2u ng=4
-XMHA HI_MIRROR VOUT HI_TAIL HI_TAIL sg13_hv_pmos w=20u l=2u ng=4
-XMHB HI_STAGE1 VWHI HI_TAIL HI_TAIL sg13_hv_pmos w=20u l=2u ng=4
-XMHM HI_MIRROR HI_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMHN HI_STAGE1 HI_MIRROR VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMHG HI_STAGE2 HI_STAGE1 VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMHA HI_MIRROR VOUT HI_TAIL HI_TAIL sg13_hv_pmos w=40u l=2u ng=8
+XMHB HI_STAGE1 VWHI HI_TAIL HI_TAIL sg13_hv_pmos w=40u l=2u ng=8
+XMHM HI_MIRROR HI_MIRROR VSS VSS sg13_hv_nmos w=8u l=8u ng=1
+XMHN HI_STAGE1 HI_MIRROR VSS VSS sg13_hv_nmos w=8u l=8u ng=1
+XMHG HI_STAGE2 HI_STAGE1 VSS VSS sg13_hv_nmos w=16u l=8u ng=2
 XMHC HI_STAGE2 ENB_HV VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XRHK HI_STAGE2 VSS VSS rhigh w=0.5u l=735u b=0
 XMHN1 HI_INV HI_STAGE2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
