@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 
-.PHONY: all rtl clean test function
+.PHONY: all rtl layout clean test function
 
 all: rtl
 
@@ -15,6 +15,18 @@ build/weldo_seq.vvp: rtl/weldo_seq.sv
 build/weldo_seq_cosim.vvp: rtl/weldo_seq_cosim.sv rtl/weldo_seq.sv
 	@mkdir -p build
 	$(IVERILOG) $(FLAGS) -s weldo_seq_cosim -o $@ $^
+
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/weldo_divider.gds
+
+# magic runs in build/layout, where it also leaves the EXTBlock cell it writes
+build/layout/weldo_divider.gds: layout/weldo_divider.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > weldo_divider.log 2>&1 || (tail -20 weldo_divider.log; exit 1)
+	@test -s $@
 
 clean:
 	rm -rf build

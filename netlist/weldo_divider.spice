@@ -7,13 +7,11 @@ XRU1 VOUT MID VSS rppd w=2u l=300u b=0
 XRU2 MID VFB VSS rppd w=2u l=300u b=0
 XRL1 VFB VSS VSS rppd w=2u l=300u b=0
 
-* end dummies
+* end dummies, both ends on VSS
 XRD1 VSS VSS VSS rppd w=2u l=300u b=0
 XRD2 VSS VSS VSS rppd w=2u l=300u b=0
 
 * feed-forward across the upper arm, twice the pair's gate load keeps VFB flat
 XCFF VOUT VFB cap_cmim w=16u l=16u
-
-XCW1 MID VSS cparasitic c=10f
 
 .ends weldo_divider
