@@ -55,11 +55,8 @@ set top_end1 300.525
 set top_end2 300.815
 
 # feed-forward capacitor above the row, centered on it
-box 5.96um 314.6um 5.96um 314.6um
+box -2.64um 306um -2.64um 306um
 magic::gencell sg13g2::cap_cmim xc w 16 l 16
-select cell xc
-move to -2.64um 306um
-select clear
 
 # substrate ring, VSS: p+ tap 0.6 um wide with a contact row down its middle
 set ring {-4.2 -4.6 16.1 325.1}
