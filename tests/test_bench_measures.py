@@ -2,11 +2,12 @@
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
 
-FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.M)
+FIGURE = re.compile(r"^([a-z_0-9]+) += +(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
 
 
 def run_bench(tmp_path, bench, line=0.0, rout=0.5, iq=95e-6, iref=100e-9):
@@ -92,3 +93,55 @@ def test_short_circuit_current(tmp_path):
     figures = run_bench(tmp_path, "short_circuit", rout=24.0)
     assert figures["ishort_ma"] == pytest.approx(49.98, abs=0.05)
     assert figures["ripple_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("line, rout, deviation", [(0.1, 0.001, 10.0), (-0.1, 0.001, 10.0), (0.05, 0.05, 5.9)])
+def test_function_deviation_is_the_larger_magnitude(tmp_path, line, rout, deviation):
+    # VIN carries 0.1 V of ripple and the load toggles 2 to 18 mA, so VOUT moves by line*0.1 V
+    # and by rout*18 mA, which settles within each 480 ns pulse while rout*1 uF stays near 50 ns
+    figures = run_bench(tmp_path, "function", line=line, rout=rout)
+    assert figures["vout_dev_mv"] == pytest.approx(deviation, abs=0.1)
+
+
+def test_function_without_bias_gives_nothing(tmp_path):
+    figures = run_bench(tmp_path, "function", iref=0)
+    assert "vout_start_v" in figures and "vout_dev_mv" not in figures
+
+
+def run_loop_gain(tmp_path, a1=30, a2=10, p1=10e3, p2=1e6, iref=100e-9):
+    deck = (ROOT / "benches" / "loop_gain.sp").read_text()
+    deck = deck.replace(".include benches/fixture.spice",
+                        f".include {ROOT / 'benches' / 'fixture.spice'}")
+    deck = deck.replace(".include netlist/weldo.spice",
+                        f".include {ROOT / 'tests' / 'cases' / 'standin_core.spice'}")
+    deck = deck.replace("weldo_core\n", f"weldo_core a1={a1} a2={a2} p1={p1} p2={p2} iref={iref}\n")
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "loop_gain.sp"
+    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def two_pole_margin(a0, p1, p2):
+    frequency = np.logspace(3, 9, 200001)
+    gain = a0 / np.abs((1 + 1j * frequency / p1) * (1 + 1j * frequency / p2))
+    crossover = frequency[np.argmin(np.abs(gain - 1))]
+    return crossover, 180 - np.degrees(np.arctan(crossover / p1) + np.arctan(crossover / p2))
+
+
+@pytest.mark.parametrize("a2, p2", [(10, 1e6), (10, 300e3), (40, 1e6)])
+def test_loop_gain_margin_of_two_poles(tmp_path, a2, p2):
+    figures = run_loop_gain(tmp_path, a2=a2, p2=p2)
+    crossover, margin = two_pole_margin(30 * a2 / 3, 10e3, p2)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.01)
+    assert figures["dc_loop_gain_db"] == pytest.approx(20 * np.log10(30 * a2 / 3), abs=0.1)
+    assert figures["pole_n1_hz"] == pytest.approx(10e3, rel=0.02)
+    assert figures["pole_n2_hz"] == pytest.approx(p2, rel=0.02)
+
+
+def test_loop_gain_without_bias_gives_no_margin(tmp_path):
+    figures = run_loop_gain(tmp_path, iref=0)
+    assert "vout_start_v" in figures and "pm_deg" not in figures
