@@ -1,5 +1,6 @@
 """The benches' own measurements, run on a stand-in regulator with known answers."""
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -145,3 +146,39 @@ def test_loop_gain_margin_of_two_poles(tmp_path, a2, p2):
 def test_loop_gain_without_bias_gives_no_margin(tmp_path):
     figures = run_loop_gain(tmp_path, iref=0)
     assert "vout_start_v" in figures and "pm_deg" not in figures
+
+
+def run_status(tmp_path, vout_target, rout=0.5, image=True):
+    deck = (ROOT / "benches" / "status.sp").read_text()
+    deck = deck.replace(".include benches/fixture.spice",
+                        f".include {ROOT / 'benches' / 'fixture.spice'}")
+    deck = deck.replace(".include netlist/weldo.spice",
+                        f".include {ROOT / 'tests' / 'cases' / 'standin_flags.spice'}")
+    deck = deck.replace(" weldo\n", f" weldo rout={rout}\n")
+    deck = re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["weldo_seq_cosim.vvp"]', deck)
+    deck = deck.replace(".param vout_target=1.2", f".param vout_target={vout_target}")
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "status.sp"
+    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
+    if image:
+        shutil.copy(ROOT / "build" / "weldo_seq_cosim.vvp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+@pytest.mark.parametrize("vout_target, rout, word", [(1.20, 0.5, 127), (1.15, 0.5, 33), (1.25, 0.5, 33),
+                                                     (1.20, 2.0, 111)])
+def test_status_word_and_verdict(tmp_path, vout_target, rout, word):
+    # at 2 ohm the 20 mA step sits 40 mV low, below VWLO, so only STATUS[4] drops
+    figures = run_status(tmp_path, vout_target, rout)
+    assert figures["status_word"] == word
+    assert figures["done"] == 1
+    assert figures["accepted"] == (word == 127)
+    assert figures["rejected"] == (word != 127)
+
+
+def test_status_without_the_sequencer_gives_no_verdict(tmp_path):
+    figures = run_status(tmp_path, 1.20, image=False)
+    assert "accepted" not in figures and "rejected" not in figures
