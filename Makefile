@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 
-.PHONY: all rtl clean test function
+.PHONY: all rtl clean test function layout
 
 all: rtl
 
@@ -28,3 +28,17 @@ test: rtl
 # the main job: the whole circuit with a toggling load at the typical corner
 function: rtl
 	signoff sim signoff/weldo.toml function --corner tt
+
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/weldo_ea.gds
+
+# Magic runs in a scratch folder, because it leaves cell files behind
+build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
+	@rm -rf build/layout/weldo_ea.work
+	@mkdir -p build/layout/weldo_ea.work
+	cd build/layout/weldo_ea.work && WELDO_EA_GDS=../weldo_ea.magic.gds \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/resistor_marks.py build/layout/weldo_ea.magic.gds $@

@@ -45,13 +45,4 @@ XMPU2 VG IBF VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XRF IBUF IBF VSS rhigh w=0.5u l=368u b=0
 XCF IBF VIN cap_cmim w=36u l=36u
 
-* wire loads
-XCW1 TAIL VSS cparasitic c=5f
-XCW2 D1 VSS cparasitic c=5f
-XCW3 HOLD VSS cparasitic c=5f
-XCW4 Y VSS cparasitic c=3f
-XCW5 PA VSS cparasitic c=5f
-XCW6 X VSS cparasitic c=3f
-XCW7 IBF VSS cparasitic c=3f
-
 .ends weldo_ea
