@@ -16,7 +16,7 @@ vac vac 0 dc 0 ac 1
 xdiv vdiv vfb 0 weldo_divider
 xc vout 0 cpart c={cout}
 iload vout 0 {iload}
-.nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4
+.nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4 v(xcore.hold)=0.3
 .control
 let r = vector(2)
 op

@@ -6,8 +6,8 @@ array set size {
     XMP1  {2 2 1}
     XMP2  {24 2 12}
     XMIN  {20 1 4}
-    XMM   {20 2.5 4}
-    XMCS  {6 0.5 2}
+    XMM   {20 4 4}
+    XMCS  {4 0.5 2}
     XMCA  {4 0.45 1}
     XMD1  {2 2 1}
     XMD2  {1 1 1}
@@ -199,18 +199,19 @@ set rf [res rhigh $w $l IBUF IBF]
 lassign $size(XCF) w l
 set cf [mim $w $l IBF VIN]
 
-# rows from the bottom up
+# rows from the bottom up, stage 2 between its resistor and stage 1 so that N2 and HOLD stay short
 set rows [list \
     [list $rf $cf] \
     [list $rl] \
-    [list $mirror $cs $ca] \
+    [list $s2 $bf $pu1 $pu2 $s1 $d1 $d2 $b1] \
+    [list $ca $cs] \
+    [list $mirror] \
     [list $pair1] \
     [list $pair2] \
-    [list $tail2 $tail1] \
-    [list $d2 $d1 $s1 $s2 $bf $pu1 $pu2 $b1]]
+    [list $tail2 $tail1]]
 
 # trunks on Metal5 left of the rows, the high-impedance nets nearest and apart
-set trunkorder {HOLD VSS N2 VOUT D1 TAIL VG VIN PA IBF IBUF IB_DRV IB_EA VFB VREF}
+set trunkorder {HOLD VSS N2 VOUT Y X D1 TAIL VG PA IB_DRV IB_EA VFB VREF VIN IBF IBUF}
 set ports {VIN VOUT VSS VREF VFB IB_EA IB_DRV IBUF HOLD N2 VG}
 
 cellname rename (UNNAMED) weldo_ea

@@ -11,13 +11,13 @@ XMP2 TAIL IB_EA VOUT VOUT sg13_lv_pmos w=24u l=2u ng=12
 XMIN1 D1 VFB TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
 XMIN2 HOLD VREF TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4
 
-* mirror, 50 um2 each
-XMM1 D1 D1 VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
-XMM2 HOLD D1 VSS VSS sg13_lv_nmos w=20u l=2.5u ng=4
+* mirror, 80 um2 each, long enough that its share of the offset stays under the pair's
+XMM1 D1 D1 VSS VSS sg13_lv_nmos w=20u l=4u ng=4
+XMM2 HOLD D1 VSS VSS sg13_lv_nmos w=20u l=4u ng=4
 
 * stage 2 common source, short for a high n1 pole
 * width puts n1 at the mirror's voltage at typical, so the systematic offset stays small
-XMCS Y HOLD VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2
+XMCS Y HOLD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 * cascode from VOUT shields the lv drain from N2
 XMCA N2 VOUT Y VSS sg13_hv_nmos w=4u l=0.45u ng=1
 
