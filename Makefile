@@ -35,10 +35,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 layout: build/layout/weldo_ea.gds
 
-# Magic runs in a scratch folder, because it leaves cell files behind
 build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
-	@rm -rf build/layout/weldo_ea.work
-	@mkdir -p build/layout/weldo_ea.work
-	cd build/layout/weldo_ea.work && WELDO_EA_GDS=../weldo_ea.magic.gds \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >magic.log 2>&1
+	@mkdir -p build/layout
+	@rm -f build/layout/weldo_ea.magic.gds
+	cd build/layout && WELDO_EA_GDS=weldo_ea.magic.gds \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >weldo_ea.magic.log 2>&1
 	$(KLAYOUT_PYTHON) layout/resistor_marks.py build/layout/weldo_ea.magic.gds $@

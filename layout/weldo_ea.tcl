@@ -1,5 +1,5 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/weldo_ea.tcl
-# writes the GDS named by WELDO_EA_GDS; run it from a scratch folder, because Magic leaves files behind
+# WELDO_EA_GDS=out.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/weldo_ea.tcl
+# Magic leaves EXTBlock and nSD off its resistors, so make layout passes the GDS through resistor_marks.py
 
 # device sizes as in netlist/weldo_ea.spice: total width, length, fingers
 array set size {
@@ -49,6 +49,13 @@ proc place {type x y orient args} {
     getcell $cell $orient child 0 0 parent [snap $x] [snap $y]
 }
 
+# finger width, length and fingers of a netlist device
+proc finger {name} {
+    global size
+    lassign $size($name) w l nf
+    return [list [expr {double($w) / $nf}] $l $nf]
+}
+
 proc alternate {a b n} {
     set nets {}
     for {set k 0} {$k <= $n} {incr k} {
@@ -59,8 +66,7 @@ proc alternate {a b n} {
 
 # an item is {width halfheight belownets abovenets call}; the call draws it at x y and returns its taps
 # a tap is {net side x y layer}, reached from its channel by a vertical stub on that layer
-proc mos {type w l nf strips gates body} {
-    set fw [expr {double($w) / $nf}]
+proc mos {type fw l nf strips gates body} {
     set p [expr {$l + 0.38}]
     set hw [expr {$nf * $p / 2 + 0.51}]
     set hh [expr {$fw / 2 + 0.59}]
@@ -155,42 +161,46 @@ proc stub {layer x y1 y2} {
     }
 }
 
-# stage 1: interdigitated mirror with end dummies, common-centroid pair with end dummies, tail
-lassign $size(XMM) w l nf
-set mirror [mos sg13_lv_nmos [expr {double($w) / $nf * 10}] $l 10 \
+# stage 1 mirror, ABBA with a dummy at each end
+lassign [finger XMM] fw l
+set mirror [mos sg13_lv_nmos $fw $l 10 \
     {VSS VSS D1 VSS HOLD VSS HOLD VSS D1 VSS VSS} \
     {VSS D1 D1 D1 D1 D1 D1 D1 D1 VSS} VSS]
-lassign $size(XMIN) w l nf
-set pair1 [mos sg13_lv_pmos [expr {double($w) / $nf * 6}] $l 6 \
+
+# input pair, each side in two halves crossed over two rows, a dummy at each row end
+lassign [finger XMIN] fw l
+set pair1 [mos sg13_lv_pmos $fw $l 6 \
     {TAIL TAIL D1 TAIL HOLD TAIL TAIL} {TAIL VFB VFB VREF VREF TAIL} TAIL]
-set pair2 [mos sg13_lv_pmos [expr {double($w) / $nf * 6}] $l 6 \
+set pair2 [mos sg13_lv_pmos $fw $l 6 \
     {TAIL TAIL HOLD TAIL D1 TAIL TAIL} {TAIL VREF VREF VFB VFB TAIL} TAIL]
-lassign $size(XMP1) w l nf
-set tail1 [mos sg13_lv_pmos $w $l $nf [alternate VOUT IB_EA $nf] [lrepeat $nf IB_EA] VOUT]
-lassign $size(XMP2) w l nf
-set tail2 [mos sg13_lv_pmos $w $l $nf [alternate VOUT TAIL $nf] [lrepeat $nf IB_EA] VOUT]
+
+# tail mirror
+lassign [finger XMP1] fw l nf
+set tail1 [mos sg13_lv_pmos $fw $l $nf [alternate VOUT IB_EA $nf] [lrepeat $nf IB_EA] VOUT]
+lassign [finger XMP2] fw l nf
+set tail2 [mos sg13_lv_pmos $fw $l $nf [alternate VOUT TAIL $nf] [lrepeat $nf IB_EA] VOUT]
 
 # stage 2 and buffer
-lassign $size(XMCS) w l nf
-set cs [mos sg13_lv_nmos $w $l $nf [alternate VSS Y $nf] [lrepeat $nf HOLD] VSS]
-lassign $size(XMCA) w l nf
-set ca [mos sg13_hv_nmos $w $l $nf [alternate N2 Y $nf] [lrepeat $nf VOUT] VSS]
-lassign $size(XMD1) w l nf
-set d1 [mos sg13_hv_pmos $w $l $nf [alternate VIN PA $nf] [lrepeat $nf PA] VIN]
-lassign $size(XMD2) w l nf
-set d2 [mos sg13_hv_pmos $w $l $nf [alternate PA IB_DRV $nf] [lrepeat $nf IB_DRV] PA]
-lassign $size(XMS1) w l nf
-set s1 [mos sg13_hv_pmos $w $l $nf [alternate VIN X $nf] [lrepeat $nf PA] VIN]
-lassign $size(XMS2) w l nf
-set s2 [mos sg13_hv_pmos $w $l $nf [alternate X N2 $nf] [lrepeat $nf IB_DRV] X]
-lassign $size(XMBF) w l nf
-set bf [mos sg13_hv_pmos $w $l $nf [alternate VG VSS $nf] [lrepeat $nf N2] VG]
-lassign $size(XMPU1) w l nf
-set pu1 [mos sg13_hv_pmos $w $l $nf [alternate VIN VG $nf] [lrepeat $nf PA] VIN]
-lassign $size(XMPU2) w l nf
-set pu2 [mos sg13_hv_pmos $w $l $nf [alternate VIN VG $nf] [lrepeat $nf IBF] VIN]
-lassign $size(XMB1) w l nf
-set b1 [mos sg13_hv_pmos $w $l $nf [alternate VIN IBUF $nf] [lrepeat $nf IBUF] VIN]
+lassign [finger XMCS] fw l nf
+set cs [mos sg13_lv_nmos $fw $l $nf [alternate VSS Y $nf] [lrepeat $nf HOLD] VSS]
+lassign [finger XMCA] fw l nf
+set ca [mos sg13_hv_nmos $fw $l $nf [alternate N2 Y $nf] [lrepeat $nf VOUT] VSS]
+lassign [finger XMD1] fw l nf
+set d1 [mos sg13_hv_pmos $fw $l $nf [alternate VIN PA $nf] [lrepeat $nf PA] VIN]
+lassign [finger XMD2] fw l nf
+set d2 [mos sg13_hv_pmos $fw $l $nf [alternate PA IB_DRV $nf] [lrepeat $nf IB_DRV] PA]
+lassign [finger XMS1] fw l nf
+set s1 [mos sg13_hv_pmos $fw $l $nf [alternate VIN X $nf] [lrepeat $nf PA] VIN]
+lassign [finger XMS2] fw l nf
+set s2 [mos sg13_hv_pmos $fw $l $nf [alternate X N2 $nf] [lrepeat $nf IB_DRV] X]
+lassign [finger XMBF] fw l nf
+set bf [mos sg13_hv_pmos $fw $l $nf [alternate VG VSS $nf] [lrepeat $nf N2] VG]
+lassign [finger XMPU1] fw l nf
+set pu1 [mos sg13_hv_pmos $fw $l $nf [alternate VIN VG $nf] [lrepeat $nf PA] VIN]
+lassign [finger XMPU2] fw l nf
+set pu2 [mos sg13_hv_pmos $fw $l $nf [alternate VIN VG $nf] [lrepeat $nf IBF] VIN]
+lassign [finger XMB1] fw l nf
+set b1 [mos sg13_hv_pmos $fw $l $nf [alternate VIN IBUF $nf] [lrepeat $nf IBUF] VIN]
 
 lassign $size(XRL) w l
 set rl [res rppd $w $l N2 VSS]
@@ -210,7 +220,9 @@ set rows [list \
     [list $pair2] \
     [list $tail2 $tail1]]
 
-# trunks on Metal5 left of the rows, the high-impedance nets nearest and apart
+# trunks on Metal5 left of the rows, with tracks in each channel in the same order
+# HOLD and N2 go nearest, with VSS between them. IBUF goes outermost, because its coupling
+# into PA and IB_DRV bypasses the IBUF filter and made the extracted loop ring near 4 MHz.
 set trunkorder {HOLD VSS N2 VOUT Y X D1 TAIL VG PA IB_DRV IB_EA VFB VREF VIN IBF IBUF}
 set ports {VIN VOUT VSS VREF VFB IB_EA IB_DRV IBUF HOLD N2 VG}
 
@@ -229,7 +241,7 @@ proc order {nets} {
     }}} [lsort -unique $nets]]
 }
 
-# place rows, one channel of Metal3 tracks below and one above each
+# place rows, with a channel of tracks below each (Metal4) and above it (Metal3)
 set y 0.0
 set channels {}
 foreach row $rows {
