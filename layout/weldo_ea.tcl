@@ -210,20 +210,22 @@ lassign $size(XCF) w l
 set cf [mim $w $l IBF VIN]
 
 # rows from the bottom up, stage 2 between its resistor and stage 1 so that N2 and HOLD stay short
+# each row starts at the left edge or has one item centred on the axis of stage 1
+set axis [expr {[lindex $mirror 0] / 2}]
 set rows [list \
-    [list $rf $cf] \
-    [list $rl] \
-    [list $s2 $bf $pu1 $pu2 $s1 $d1 $d2 $b1] \
-    [list $ca $cs] \
-    [list $mirror] \
-    [list $pair1] \
-    [list $pair2] \
-    [list $tail2 $tail1]]
+    [list {} $rf $cf] \
+    [list {} $rl] \
+    [list {} $s2 $bf $pu1 $pu2 $s1 $d1 $d2 $b1] \
+    [list 1 $ca $cs] \
+    [list 0 $mirror] \
+    [list 0 $pair1] \
+    [list 0 $pair2] \
+    [list 0 $tail2 $tail1]]
 
 # trunks on Metal5 left of the rows, with tracks in each channel in the same order
-# HOLD and N2 go nearest, with VSS between them. IBUF goes outermost, because its coupling
+# HOLD runs on the axis of stage 1 instead, and N2 goes nearest. IBUF goes outermost, because its coupling
 # into PA and IB_DRV bypasses the IBUF filter and made the extracted loop ring near 4 MHz.
-set trunkorder {HOLD VSS N2 VOUT Y X D1 TAIL VG PA IB_DRV IB_EA VFB VREF VIN IBF IBUF}
+set trunkorder {HOLD N2 VSS VOUT Y X D1 TAIL VG PA IB_DRV IB_EA VFB VREF VIN IBF IBUF}
 set ports {VIN VOUT VSS VREF VFB IB_EA IB_DRV IBUF HOLD N2 VG}
 
 cellname rename (UNNAMED) weldo_ea
@@ -245,6 +247,8 @@ proc order {nets} {
 set y 0.0
 set channels {}
 foreach row $rows {
+    set centre [lindex $row 0]
+    set row [lrange $row 1 end]
     set hh 0
     set below {}
     set above {}
@@ -259,6 +263,12 @@ foreach row $rows {
 
     set taps {}
     set x 0.0
+    if {$centre ne ""} {
+        set x [expr {$axis - [lindex $row $centre 0] / 2}]
+        foreach item [lrange $row 0 [expr {$centre - 1}]] {
+            set x [expr {$x - [lindex $item 0] - $devgap}]
+        }
+    }
     foreach item $row {
         set width [lindex $item 0]
         set taps [concat $taps [{*}[lindex $item 4] [expr {$x + $width / 2}] $yc]]
@@ -280,10 +290,10 @@ foreach row $rows {
 }
 
 # trunks for nets in more than one channel
-set trunkx {}
+set trunkx [dict create HOLD $axis]
 set k 0
 foreach net $trunkorder {
-    if {[dict exists $tracky $net] && [dict size [dict get $tracky $net]] > 1} {
+    if {$net ne "HOLD" && [dict exists $tracky $net] && [dict size [dict get $tracky $net]] > 1} {
         dict set trunkx $net [expr {-2.0 - $k * $trunkpitch}]
         incr k
     }
