@@ -161,18 +161,35 @@ proc stub {layer x y1 y2} {
     }
 }
 
-# stage 1 mirror, ABBA with a dummy at each end
-lassign [finger XMM] fw l
-set mirror [mos sg13_lv_nmos $fw $l 10 \
-    {VSS VSS D1 VSS HOLD VSS HOLD VSS D1 VSS VSS} \
-    {VSS D1 D1 D1 D1 D1 D1 D1 D1 VSS} VSS]
+# strips and gates of a row of halves over a common source, a dummy finger at each end
+# each half is h fingers, h even, that share their drains pairwise
+proc halves {source h args} {
+    set strips [list $source $source]
+    set gates [list $source]
+    foreach {gate drain} $args {
+        for {set k 0} {$k < $h} {incr k 2} {
+            lappend strips $drain $source
+            lappend gates $gate $gate
+        }
+    }
+    lappend strips $source
+    lappend gates $source
+    return [list $strips $gates]
+}
 
-# input pair, each side in two halves crossed over two rows, a dummy at each row end
-lassign [finger XMIN] fw l
-set pair1 [mos sg13_lv_pmos $fw $l 6 \
-    {TAIL TAIL D1 TAIL HOLD TAIL TAIL} {TAIL VFB VFB VREF VREF TAIL} TAIL]
-set pair2 [mos sg13_lv_pmos $fw $l 6 \
-    {TAIL TAIL HOLD TAIL D1 TAIL TAIL} {TAIL VREF VREF VFB VFB TAIL} TAIL]
+# stage 1 mirror, ABBA
+lassign [finger XMM] fw l nf
+set h [expr {$nf / 2}]
+lassign [halves VSS $h D1 D1 D1 HOLD D1 HOLD D1 D1] strips gates
+set mirror [mos sg13_lv_nmos $fw $l [expr {4 * $h + 2}] $strips $gates VSS]
+
+# input pair, each side in two halves crossed over two rows
+lassign [finger XMIN] fw l nf
+set h [expr {$nf / 2}]
+lassign [halves TAIL $h VFB D1 VREF HOLD] strips gates
+set pair1 [mos sg13_lv_pmos $fw $l [expr {2 * $h + 2}] $strips $gates TAIL]
+lassign [halves TAIL $h VREF HOLD VFB D1] strips gates
+set pair2 [mos sg13_lv_pmos $fw $l [expr {2 * $h + 2}] $strips $gates TAIL]
 
 # tail mirror
 lassign [finger XMP1] fw l nf
