@@ -3,7 +3,7 @@ FLAGS = -g2012 -Wall
 
 .PHONY: all rtl clean test function layout
 
-all: rtl
+all: rtl layout
 
 rtl: build/weldo_seq.vvp build/weldo_seq_cosim.vvp
 

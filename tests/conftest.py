@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 @pytest.fixture
 def project_copy(tmp_path):
-    """A copy of the tracked sources, so a test can patch it."""
+    """A copy of the tracked sources, so a test can patch it, with its drawn blocks built."""
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True,
                            capture_output=True, text=True).stdout.split()
     copy = tmp_path / "weldo"
@@ -18,6 +18,7 @@ def project_copy(tmp_path):
         target = copy / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
+    subprocess.run(["make", "layout"], cwd=copy, check=True, capture_output=True, text=True)
     return copy
 
 
