@@ -1,5 +1,6 @@
 IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
+PYTHON ?= /usr/bin/python3
 
 .PHONY: all rtl layout clean test function
 
@@ -19,7 +20,15 @@ build/weldo_seq_cosim.vvp: rtl/weldo_seq_cosim.sv rtl/weldo_seq.sv
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/weldo_divider.gds
+layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds
+
+# magic leaves out the resistors' marker layers, which resistor_marks.py adds
+build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
+	@mkdir -p build/layout
+	@rm -f build/layout/weldo_ea.magic.gds
+	cd build/layout && WELDO_EA_GDS=weldo_ea.magic.gds \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >weldo_ea.magic.log 2>&1
+	$(PYTHON) layout/resistor_marks.py build/layout/weldo_ea.magic.gds $@
 
 # magic runs in build/layout, where it also leaves the EXTBlock cell it writes
 build/layout/weldo_divider.gds: layout/weldo_divider.tcl
@@ -30,8 +39,6 @@ build/layout/weldo_divider.gds: layout/weldo_divider.tcl
 
 clean:
 	rm -rf build
-
-PYTHON ?= /usr/bin/python3
 
 # the project's own tests
 test: rtl
