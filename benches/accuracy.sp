@@ -13,7 +13,7 @@ xc vout 0 cpart c=1u
 iload vout 0 0
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
 .control
-let errs = vector(4)
+let errs = vector(42)
 let good = 0
 let k = 0
 foreach vs 3.0 3.6
@@ -25,7 +25,7 @@ foreach vs 3.0 3.6
   end
   let e = v(vout) - 3*v(vref)
   let ib = -i(vref)
-  foreach n 0 20
+  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     if (abs(e[$n]) lt 0.03) and (ib[$n] gt 50n)
       let good = good + 1
     end
@@ -33,7 +33,7 @@ foreach vs 3.0 3.6
     let k = k + 1
   end
 end
-if good eq 4
+if good eq 42
   let emax = maximum(errs)
   let emin = minimum(errs)
   echo "err_max_mv = $&emax"

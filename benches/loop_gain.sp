@@ -16,9 +16,8 @@ vac vac 0 dc 0 ac 1
 xdiv vdiv vfb 0 weldo_divider
 xc vout 0 cpart c={cout}
 iload vout 0 {iload}
-* HOLD as well: without it the extracted amplifier failed gmin and source stepping at ss_cold and 1 mA,
-* and the transient operating point that ngspice fell back to ended at VOUT = 1.46 V
-.nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4 v(xcore.hold)=0.3
+.nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4 v(xcore.hold)=0.35
++ v(xcore.xilim.limit_out)=0 v(xcore.xilim.rs_tap)=0
 .control
 let r = vector(2)
 op

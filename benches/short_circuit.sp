@@ -16,7 +16,8 @@ iload vout 0 pwl(0 1m 5u 1m 5.1u 0)
 vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
 bshort vout sn i=v(vout,sn)*100*v(ctl)
 vshort sn 0 0
-.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.4
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) i(vshort)
 tran 20n 60u
