@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout clean test function
+.PHONY: all rtl layout layout_plots clean test function
 
 all: rtl layout
 
@@ -36,6 +36,12 @@ build/layout/weldo_divider.gds: layout/weldo_divider.tcl
 	rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > weldo_divider.log 2>&1 || (tail -20 weldo_divider.log; exit 1)
 	@test -s $@
+
+# pictures of the drawn cells for the datasheet, committed under doc/plots
+layout_plots: layout
+	@mkdir -p doc/plots
+	$(PYTHON) layout/render.py build/layout/weldo_ea.gds doc/plots/weldo_ea_layout.png
+	$(PYTHON) layout/render.py build/layout/weldo_divider.gds doc/plots/weldo_divider_layout.png
 
 clean:
 	rm -rf build
