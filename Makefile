@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots crossings clean test function
+.PHONY: all rtl layout layout_plots crossings swsoa clean test function
 
 all: rtl layout
 
@@ -46,6 +46,10 @@ layout_plots: layout
 # the shortest bench of each block at the crossings of the ranges, recorded in the design notes
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# the short-circuit, start-up and status runs with the kit's SWSOA = 1, listed in the design review
+swsoa: all
+	$(PYTHON) benches/swsoa.py ff_hot
 
 clean:
 	rm -rf build
