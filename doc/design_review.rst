@@ -64,7 +64,7 @@ fault in this project.
      - medium
      - weldo_bias sinks about 0.1 uA from VREF. VWLO is pulled up and VWHI
        down inside weldo_window.
-     - an open-VREF start-up run, not yet recorded (pending row dr6_open_vref)
+     - an open-VREF start-up run, recorded in the design notes (Open VREF)
    * - DR-7
      - A pass device at L = 0.45 um holds 3.6 V in a short at 30 to 60 mA, and
        VG - VOUT can reach 3.4 V at the start of a short.
@@ -118,3 +118,37 @@ fault in this project.
      - delta_mv is the absolute change of VOUT from 0 to 20 mA. The model's
        psr_error_db will be the larger absolute difference at 1 and 20 mA.
      - load_regulation; the model is not built yet (pending row model)
+   * - DR-15
+     - The limit loop rings at about 11 MHz while VOUT recovers from the
+       test short (ISENSE 0.35 V peak to peak in the status run at tt), and
+       one mismatch sample at tt rings at 12 MHz in a settled short (10.2 %
+       ripple).
+     - medium
+     - The ringing loop is the sense-drain cascode loop in weldo_ilim: the
+       cascode drives MIRROR_GATE, whose supply device drives ISENSE back, with
+       a high-impedance pole at each node. A 0.25 pF MIM capacitor from
+       MIRROR_GATE to ISENSE splits the two poles.
+     - recovery_ripple (recovery bench, every corner),
+       short_ripple_mismatch (20 samples, every corner), ilim_stable, status
+       rows
+   * - DR-16
+     - VOUT rings to 1.32 V for about a nanosecond at the step that closes the
+       short. The recovery bench shows that the four load units opening with
+       1 ns gate edges cause it (1.316 V at tt with the short switch already
+       slowed), through the ESL of COUT.
+     - low
+     - The short switch closes through 110 kohm of rhigh (gate edge 74 to
+       152 ns) and opens at full speed. Each load switch has 200 kohm of rhigh
+       in its gate (edges near 50 ns). The gate pull-downs sit on the driver
+       side of these resistors.
+     - short_closing_peak (recovery bench, every corner)
+   * - DR-18
+     - Operating points of the accuracy and short-circuit benches found only
+       through ngspice's transient fallback. The fallback stops before COUT
+       settles, and one such state held VOUT at 1.123 V with 36 mA still
+       charging COUT, or passed a wrong error inside the 30 mV guard.
+     - low
+     - Every whole-circuit bench sets nodesets on HOLD, the limit amplifier's
+       output and RS besides VOUT, VG and N2. See the design notes for what
+       the accuracy bench still needs.
+     - the notes of the signoff run
