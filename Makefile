@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 
-.PHONY: all rtl clean test function
+.PHONY: all rtl clean test function psr_sweep noise
 
 all: rtl
 
@@ -28,3 +28,12 @@ test: rtl
 # the main job: the whole circuit with a toggling load at the typical corner
 function: rtl
 	signoff sim signoff/weldo.toml function --corner tt
+
+# PSR from 10 Hz to 10 MHz at 20 mA, slow and cold; no row uses it, so CI leaves it out
+psr_sweep:
+	signoff sim signoff/weldo.toml psr_sweep --corner ss_cold --out build/signoff/psr_sweep
+
+# integrated output noise at 1 and 20 mA and its largest sources
+noise:
+	signoff sim signoff/weldo.toml noise --corner tt --out build/signoff/noise
+	cat build/signoff/noise/spec/noise/tt/post.log

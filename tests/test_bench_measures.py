@@ -61,6 +61,8 @@ def test_psr_known_coupling(tmp_path, line, psr):
     figures = run_bench(tmp_path, "psr", line=line, rout=1e-6)
     assert figures["psr_1ma_db"] == pytest.approx(psr, abs=0.05)
     assert figures["psr_20ma_db"] == pytest.approx(psr, abs=0.05)
+    assert figures["psr_1khz_db"] == pytest.approx(psr, abs=0.05)
+    assert figures["psr_1mhz_db"] == pytest.approx(psr, abs=0.05)
 
 
 @pytest.mark.parametrize("rout, undershoot", [(0.5, 9.95), (1.0, 19.9)])

@@ -1,0 +1,36 @@
+* weldo supply rejection sweep at 20 mA
+.include benches/fixture.spice
+.include netlist/weldo.spice
+vsup vsup 0 dc {vdd} ac 1
+rsup vsup vin 0.2
+vref vrs 0 0.4
+rref vrs vref 1k
+xref vwlo vwhi vddd refs vddd={vddd}
+xidle l0 l1 l2 l3 sh te idle
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+xc vout 0 cpart c=1u
+iload vout 0 20m
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
+.control
+* made before the first analysis, so they stay in the constant plot that every analysis can read
+compose frequencies values 10 20 50 100 200 500 1e3 2e3 5e3 1e4 2e4 5e4 1e5 2e5 5e5 1e6 2e6 5e6 1e7
+let k = 0
+let r = vector(2)
+
+op
+let r[0] = v(vout) - 3*v(vref)
+let r[1] = -i(vref)
+echo "vout_start_v = $&v(vout)"
+
+* one AC point each, so no value is interpolated or left over from an earlier point
+if (abs(r[0]) lt 0.03) and (r[1] gt 50n)
+  foreach label 10hz 20hz 50hz 100hz 200hz 500hz 1khz 2khz 5khz 10khz 20khz 50khz 100khz 200khz 500khz 1mhz 2mhz 5mhz 10mhz
+    let f = frequencies[k]
+    ac lin 1 $&f $&f
+    let psr = -20*log10(mag(v(vout)/v(vin)))
+    echo "psr_{$label}_db = $&psr"
+    let k = k + 1
+  end
+end
+.endc
+.end
