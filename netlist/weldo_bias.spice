@@ -3,33 +3,73 @@
 .subckt weldo_bias VIN VSS VREF IB_EA IB_DRV IB_ILIM IB_WIN IB_START
 
 * beta multiplier, 8:1 in weak inversion, 2 uA a branch
-XMN1 NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XMN2 PD NB RS VSS sg13_hv_nmos w=32u l=2u ng=8
+* both mirrors cascoded, so no bottom device sees VIN move
+XMP1 PA1 PG VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+XMPC1 NC PC PA1 VIN sg13_hv_pmos w=8u l=2u ng=2
+XMNC1 NB NC NA1 VSS sg13_hv_nmos w=16u l=8u ng=4
+XMN1 NA1 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+
+XMP2 PA2 PG VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+XMPC2 PG PC PA2 VIN sg13_hv_pmos w=8u l=2u ng=2
+XMNC2 PC NC NA2 VSS sg13_hv_nmos w=16u l=8u ng=4
+XMN2 NA2 NB RS VSS sg13_hv_nmos w=64u l=4u ng=16
 XRB RS VSS VSS rppd w=1u l=200u b=0
-XMP1 PD PD VIN VIN sg13_hv_pmos w=4u l=4u ng=1
-XMP2 NB PD VIN VIN sg13_hv_pmos w=4u l=4u ng=1
+
+* cascode gates, one branch current across each
+* rhigh, whose falling resistance holds the drop at 0.55 to 0.7 V while the current rises with temperature
+* with only 0.2 V across them the hv bottom devices were barely saturated and the outputs moved by 0.5 %/V
+XRN NC NB VSS rhigh w=0.5u l=100u b=0
+XRP PG PC VSS rhigh w=0.5u l=100u b=0
 
 * start-up, a weak pull-up kicks NB until the core runs
 XMS1 ST1 VSS VIN VIN sg13_hv_pmos w=0.5u l=40u ng=1
 XMS2 ST VSS ST1 VIN sg13_hv_pmos w=0.5u l=40u ng=1
 XMS3 ST NB VSS VSS sg13_hv_nmos w=4u l=1u ng=1
-XMS4 PD ST NB VSS sg13_hv_nmos w=1u l=1u ng=1
+XMS4 PC ST NB VSS sg13_hv_nmos w=1u l=1u ng=1
+* charges the IB_DRV filter while ST is high, so IB_DRV need not wait for the filter to follow NB
+* a switch across the filter resistor instead broke the operating point of the whole regulator
+XMS5 PC ST NBF VSS sg13_hv_nmos w=1u l=1u ng=1
 
-* output sinks, 2 uA each
-XMO1 IB_EA NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XMO2 IB_DRV NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XMO3 IB_ILIM NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XMO4 IB_WIN NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XMO5 IB_START NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+* output sinks, 2 uA each, cascoded like the core
+XMO1 O1 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMC1 IB_EA NC O1 VSS sg13_hv_nmos w=16u l=8u ng=4
+XMO3 O3 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMC3 IB_ILIM NC O3 VSS sg13_hv_nmos w=16u l=8u ng=4
+XMO4 O4 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMC4 IB_WIN NC O4 VSS sg13_hv_nmos w=16u l=8u ng=4
+XMO5 O5 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMC5 IB_START NC O5 VSS sg13_hv_nmos w=16u l=8u ng=4
+
+* IB_DRV sink, gate filtered
+* NB still carries about 3 %/V of ripple at 100 kHz, which the stage 2 source copies 9:1 into N2.
+* 1 Mohm and 2.4 pF put a pole near 65 kHz. A larger capacitor gains little PSR and slows IB_DRV at start-up.
+XMO2 O2 NBF VSS VSS sg13_hv_nmos w=8u l=4u ng=2
+XMC2 IB_DRV NC O2 VSS sg13_hv_nmos w=16u l=8u ng=4
+XRF NB NBF VSS rhigh w=0.5u l=368u b=0
+* MIM, because an lv gate leaks enough at 105 C to drop IB_DRV by 18 % through the resistor
+XCF NBF VSS cap_cmim w=40u l=40u
 
 * VREF pull-down, 1/20 of a branch, so an open VREF falls instead of rising with the pair's leakage
+* VREF is fixed, so this copy needs no cascode
 XMO6 VREF NB VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1
 
 * wire loads
 XCW1 NB VSS cparasitic c=10f
-XCW2 PD VSS cparasitic c=5f
+XCW2 PG VSS cparasitic c=5f
 XCW3 RS VSS cparasitic c=3f
 XCW4 ST VSS cparasitic c=2f
 XCW5 ST1 VSS cparasitic c=2f
+XCW6 NC VSS cparasitic c=10f
+XCW7 PC VSS cparasitic c=5f
+XCW8 PA1 VSS cparasitic c=2f
+XCW9 PA2 VSS cparasitic c=2f
+XCW10 NA1 VSS cparasitic c=2f
+XCW11 NA2 VSS cparasitic c=3f
+XCW12 NBF VSS cparasitic c=3f
+XCW13 O1 VSS cparasitic c=2f
+XCW14 O2 VSS cparasitic c=2f
+XCW15 O3 VSS cparasitic c=2f
+XCW16 O4 VSS cparasitic c=2f
+XCW17 O5 VSS cparasitic c=2f
 
 .ends weldo_bias
