@@ -47,6 +47,233 @@ target was not pursued further in the first cut. The divider's feed-forward
 capacitor (0.38 pF) is about twice the input pair's gate load, which keeps
 VFB/VOUT flat, so no separate VFB pole appears.
 
+Bias
+----
+
+weldo_bias is a beta multiplier of hv devices on 200 um of rppd, 8:1 in weak
+inversion, with about 2 uA a branch at tt (1.58 uA at ss_cold, 2.85 uA at
+ff_hot). Both its mirrors are cascoded. Each cascode gate sits one rhigh
+resistor (0.5 um by 100 um) away from the diode node of its branch, so the
+branch current itself sets the cascode bias and no bias branch is added. The
+drop is 0.55 to 0.7 V over the corners, because the falling resistance of
+rhigh offsets the rising current. Every output is a copy of the NMOS pair, an
+8 um by 4 um device under a 16 um by 8 um cascode. The VREF pull-down is not
+cascoded, because VREF does not move with VIN.
+
+The IB_DRV sink's bottom gate is fed from NB through 1 Mohm of rhigh with
+2.4 pF of MIM to VSS. The start-up kicks this filter as well as the core.
+
+The table gives the change of each output current from VIN = 3.0 to 3.6 V.
+The IB_DRV figure is bias_line_pct_per_v of
+``signoff sim signoff/weldo.toml psr --corner CORNER``. The range over all
+five outputs comes from a block run of weldo_bias with each output loaded by
+a copy of its consumer's input device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IB_DRV, first cut
+     - IB_DRV
+     - All outputs, first cut
+     - All outputs
+   * - tt
+     - 8.1 %/V
+     - 0.012 %/V
+     - 3.5 to 8.1 %/V
+     - 0.005 to 0.033 %/V
+   * - ss_cold
+     - 10.1 %/V
+     - 0.016 %/V
+     - 4.2 to 10.1 %/V
+     - 0.006 to 0.023 %/V
+   * - ff_hot
+     - 6.5 %/V
+     - 0.011 %/V
+     - 2.8 to 6.5 %/V
+     - 0.005 to 0.048 %/V
+
+Supply rejection
+----------------
+
+``signoff sim signoff/weldo.toml psr --corner CORNER`` before and after the
+cascoded bias, with weldo_ea unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, first cut
+     - tt
+     - ss_cold, first cut
+     - ss_cold
+     - ff_hot, first cut
+     - ff_hot
+   * - psr_1ma_db (100 kHz)
+     - 56.7
+     - 70.8
+     - 52.7
+     - 70.3
+     - 57.6
+     - 68.7
+   * - psr_20ma_db (100 kHz)
+     - 54.6
+     - 67.4
+     - 48.0
+     - 63.2
+     - 55.8
+     - 65.8
+   * - psr_1khz_db (20 mA)
+     - 54.9
+     - 71.5
+     - 48.3
+     - 66.3
+     - 56.0
+     - 71.9
+   * - psr_1mhz_db (20 mA)
+     - 47.5
+     - 55.0
+     - 41.4
+     - 49.1
+     - 49.8
+     - 58.2
+   * - alpha_n2
+     - 0.025
+     - 0.022
+     - 0.028
+     - 0.023
+     - 0.024
+     - 0.022
+   * - alpha_vg
+     - 0.019
+     - 0.018
+     - 0.023
+     - 0.019
+     - 0.019
+     - 0.018
+
+alpha_n2 and alpha_vg hardly change, because the psr bench takes them with
+the loop closed. N2 and VG must move by about gds/gm of the pass device to
+hold VOUT, so they no longer show the bias. ``make psr_sweep`` (20 mA,
+ss_cold, 1 uF) gives, in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - 10 Hz to 1 kHz
+     - 10 kHz
+     - 20 kHz
+     - 50 kHz
+     - 100 kHz
+     - 200 kHz
+     - 500 kHz
+     - 1 MHz
+     - 2 MHz
+     - 5 MHz
+     - 10 MHz
+   * - First cut
+     - 48.3
+     - 48.3
+     - 48.3
+     - 48.2
+     - 48.0
+     - 47.2
+     - 44.2
+     - 41.4
+     - 41.0
+     - 52.9
+     - 59.0
+   * - Cascoded bias
+     - 66.3
+     - 65.0
+     - 63.3
+     - 61.9
+     - 63.2
+     - 61.6
+     - 53.7
+     - 49.1
+     - 46.9
+     - 50.3
+     - 50.1
+
+Above 2 MHz the new bias is 3 to 9 dB worse. Every row is taken at 100 kHz.
+
+Block runs at ss_cold, 20 mA, with ideal current sinks in place of each bias
+output in turn, showed that only IB_DRV matters at 100 kHz. With all five
+outputs ideal, the remaining paths (the pass device's drain conductance, the
+IBUF pull-up and the current limit's bias) still give 60.2 dB, and the pass
+device alone gives 64.4 dB.
+
+Output noise
+------------
+
+``signoff sim signoff/weldo.toml noise --corner CORNER`` integrates the
+output noise from 10 Hz to 100 kHz, and its post script lists the largest
+sources in build/signoff/.../post.log (``make noise`` prints the list for
+tt). The shares below sum each group's sources in quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Total, first cut
+     - Total
+     - Bias, first cut
+     - Bias
+     - Stage 1
+     - Divider
+   * - tt, 1 mA
+     - 81.9 uV
+     - 81.9 uV
+     - 8.4 uV
+     - 9.4 uV
+     - 78.8 uV
+     - 19.4 uV
+   * - tt, 20 mA
+     - 82.1 uV
+     - 82.1 uV
+     - 10.6 uV
+     - 11.9 uV
+     - 78.6 uV
+     - 19.4 uV
+   * - ss_cold, 1 mA
+     - 73.3 uV
+     - 73.2 uV
+     - 11.6 uV
+     - 11.1 uV
+     - 69.9 uV
+     - 17.8 uV
+   * - ss_cold, 20 mA
+     - 74.9 uV
+     - 74.6 uV
+     - 20.2 uV
+     - 19.2 uV
+     - 69.4 uV
+     - 17.8 uV
+   * - ff_hot, 1 mA
+     - 90.6 uV
+     - 90.5 uV
+     - 8.2 uV
+     - 9.5 uV
+     - 87.2 uV
+     - 20.6 uV
+   * - ff_hot, 20 mA
+     - 90.8 uV
+     - 90.7 uV
+     - 9.9 uV
+     - 11.7 uV
+     - 87.2 uV
+     - 20.8 uV
+
+The five largest sources are the same at every corner and load: the input
+pair XMIN1 and XMIN2 (44 to 56 uV each, almost all flicker noise), the
+mirror XMM1 and XMM2 (21 to 26 uV each) and the divider's lower unit XRL1
+(14 to 17 uV). Stage 1 alone gives 69 to 87 uV, so the aim of 50 uV cannot be
+reached by the bias. The bias adds at most 2.5 uV in quadrature. Its largest
+source after the change is the IB_DRV filter resistor (13.7 uV of thermal
+noise at ss_cold, 20 mA), where the first cut's was the diode XMN1 (15.0 uV).
+
 Failures and fixes
 ------------------
 
@@ -142,6 +369,52 @@ d_cosim path
    cannot be opened. The status bench names the compiled sequencer relative
    to its run folder. A missing image only warns and holds every output at
    0, so the bench prints accepted and rejected only when DONE is high.
+
+Bias followed VIN (DR-14)
+   The first beta multiplier had no cascodes, so the drains of one PMOS and
+   one NMOS of the core and of every output sink moved with VIN. Its
+   outputs moved by 6 to 10 %/V, and the stage 2 source copied IB_DRV 9:1
+   into N2, which held PSR at 48 to 57 dB from 10 Hz to 100 kHz. Both mirrors
+   and every output are now cascoded.
+
+Cascodes with too little drain voltage below them
+   The first cascoded core used 100 kohm of rppd for each cascode gate, which
+   left 0.11 to 0.16 V on the hv bottom devices at ss_cold. They were barely
+   saturated, and the outputs still moved by 0.4 to 0.6 %/V. rhigh of about
+   330 kohm gives 0.45 to 0.6 V, and the outputs move by 0.05 %/V or less.
+
+Output conductance at high drain voltage
+   IB_WIN and IB_START sit 2.0 to 2.8 V above VSS. Above about 2.4 V the hv
+   sink's output conductance rises steeply (0.02 %/V at 1.5 V, 1 %/V at 3.3 V
+   at ss_cold and ff_hot), so those outputs moved by up to 0.14 %/V with
+   cascodes of 4 um length. Cascodes of 16 um by 8 um bring them to 0.05 %/V
+   or less.
+
+Bias ripple at 100 kHz
+   The cascoded core moved by only 0.05 %/V at 1 kHz but by 3 to 4 %/V at
+   100 kHz. Branch current ripple flows into NC, which carries the cascode
+   resistor (330 kohm at tt) and about 2 pF of cascode gates, so NC and then
+   NB follow VIN above a few kHz. PSR at 100 kHz and 20 mA was 52.5 dB at
+   ss_cold. Capacitors on NC or PC helped only from about 20 pF. The IB_DRV
+   sink alone now takes its gate through a 1 Mohm, 2.4 pF filter, which gives
+   63.2 dB. Twice the time constant gained 1.5 dB more but delayed IB_DRV at
+   start-up from 22 to 34 us at ss_cold.
+
+IB_DRV filter slowed the core's start
+   Charging the filter capacitor through the resistor drew current from NB
+   while the core started, and the VREF pull-down took 25 us to settle at
+   ss_cold (bias_startup allows 20 us). An hv NMOS switch across the resistor,
+   gated by the start-up node, fixed the time but broke the operating point
+   of the whole regulator: gmin and source stepping failed and the transient
+   fallback stopped at VOUT = 0.51 V. A second start-up device now kicks the
+   filter node from PC, like the one that kicks NB, and the core settles in
+   10.7 us at ss_cold. IB_DRV reaches 90 % in 22 us from the start of the
+   ramp at ss_cold and in 16 us at tt.
+
+Filter capacitor leakage
+   An lv NMOS gate as the filter capacitor (20 um by 20 um) leaked enough
+   at ff_hot to drop IB_DRV by 18 % through the 1 Mohm resistor, and the
+   output error moved by 6 to 9 mV. The capacitor is MIM.
 
 Special runs
 ------------

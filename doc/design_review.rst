@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each fault below was shown with a worked case at
 the worst corner. Later cases from a second reading of the plan are listed as
-DR-10 to DR-13. The last column names the bench, row or run that covers the
+DR-10 to DR-13, and DR-14 and DR-17 come from a review of the first cut. The last column names the bench, row or run that covers the
 fault in this project.
 
 .. list-table::
@@ -118,3 +118,25 @@ fault in this project.
      - delta_mv is the absolute change of VOUT from 0 to 20 mA. The model's
        psr_error_db will be the larger absolute difference at 1 and 20 mA.
      - load_regulation; the model is not built yet (pending row model)
+   * - DR-14
+     - PSR is set by the bias. The uncascoded beta multiplier's outputs move
+       by 6 to 10 %/V with VIN, the stage 2 source copies IB_DRV 9:1 into N2,
+       and PSR is flat at 48 to 57 dB from 10 Hz to 1 MHz (48.0 dB at
+       100 kHz, 20 mA, ss_cold).
+     - high
+     - Both bias mirrors and every output are cascoded, so each output moves
+       by 0.05 %/V or less from 3.0 to 3.6 V. IB_DRV takes its gate through a
+       1 Mohm, 2.4 pF filter, because the core still ripples by 3 %/V at
+       100 kHz. PSR at 100 kHz is 63 to 71 dB at 1 and 20 mA on the
+       schematic, with weldo_ea unchanged.
+     - psr rows and stretch rows; the psr bench prints bias_line_pct_per_v,
+       psr_1khz_db and psr_1mhz_db; make psr_sweep (design notes)
+   * - DR-17
+     - Output noise is 74 to 91 uV rms from 10 Hz to 100 kHz, high for a core
+       supply, and the bias path of DR-14 was suspected.
+     - medium
+     - None in the bias. The noise bench lists the largest sources: stage 1
+       gives 69 to 87 uV (input pair flicker noise first, then its mirror)
+       and the bias 9 to 19 uV, so the 50 uV aim needs a larger input pair
+       and mirror in stage 1.
+     - the noise bench (make noise), design notes

@@ -41,8 +41,8 @@ XMO5 O5 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 XMC5 IB_START NC O5 VSS sg13_hv_nmos w=16u l=8u ng=4
 
 * IB_DRV sink, gate filtered
-* NB still carries about 3 %/V of ripple at 100 kHz, which the stage 2 source copies 9:1 into N2.
-* 1 Mohm and 2.4 pF put a pole near 65 kHz. A larger capacitor gains little PSR and slows IB_DRV at start-up.
+* the core's current still moves by about 3 %/V at 100 kHz, which the stage 2 source would copy 9:1 into N2
+* 1 Mohm and 2.4 pF put a pole near 65 kHz, and a larger capacitor gains little PSR but delays IB_DRV at start-up
 XMO2 O2 NBF VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 XMC2 IB_DRV NC O2 VSS sg13_hv_nmos w=16u l=8u ng=4
 XRF NB NBF VSS rhigh w=0.5u l=368u b=0

@@ -95,7 +95,12 @@ python3-pytest) and fails if one of the tools above is missing.
 ```
 make function    # the main job: the whole circuit with a toggling load at the typical corner
 make test        # the project's tests, as CI runs them
+make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
+make noise       # output noise at 1 and 20 mA, tt, with its five largest sources; not run in CI
 ```
+
+The psr_sweep and noise benches feed no row, so `signoff run` leaves them out.
+Their figures are recorded in doc/design_notes.rst.
 
 `signoff sim signoff/weldo.toml BENCH --corner tt` runs one bench while
 designing and leaves each run's deck and log under `build/signoff/`.
