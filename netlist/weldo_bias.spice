@@ -32,7 +32,9 @@ XMS5 PC ST NBF VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * output sinks, 2 uA each, cascoded like the core
 XMO1 O1 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
-XMC1 IB_EA NC O1 VSS sg13_hv_nmos w=16u l=8u ng=4
+* IB_EA follows VOUT, not VIN, so its cascode is small
+* at 16 um by 8 um its capacitance on IB_EA stopped the short-circuit transient from converging as VOUT fell
+XMC1 IB_EA NC O1 VSS sg13_hv_nmos w=4u l=1u ng=1
 XMO3 O3 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
 XMC3 IB_ILIM NC O3 VSS sg13_hv_nmos w=16u l=8u ng=4
 XMO4 O4 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
