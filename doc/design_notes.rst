@@ -57,7 +57,8 @@ resistor (0.5 um by 100 um) away from the diode node of its branch, so the
 branch current itself sets the cascode bias and no bias branch is added. The
 drop is 0.55 to 0.7 V over the corners, because the falling resistance of
 rhigh offsets the rising current. Every output is a copy of the NMOS pair, an
-8 um by 4 um device under a 16 um by 8 um cascode. The VREF pull-down is not
+8 um by 4 um device under a 16 um by 8 um cascode, except IB_EA, whose drain
+follows VOUT and whose cascode is 4 um by 1 um. The VREF pull-down is not
 cascoded, because VREF does not move with VIN.
 
 The IB_DRV sink's bottom gate is fed from NB through 1 Mohm of rhigh with
@@ -415,6 +416,14 @@ Filter capacitor leakage
    An lv NMOS gate as the filter capacitor (20 um by 20 um) leaked enough
    at ff_hot to drop IB_DRV by 18 % through the 1 Mohm resistor, and the
    output error moved by 6 to 9 mV. The capacitor is MIM.
+
+Short-circuit transient with a large IB_EA cascode
+   With every output cascode at 16 um by 8 um, 15 of the 20 mismatch samples
+   of short_circuit at ff_hot and one at tt stopped with "timestep too small"
+   at the instant the short closed. VOUT falls by 1.2 V within a step there,
+   and IB_EA, one lv PMOS gate voltage below VOUT, falls with it. A 4 um by
+   1 um cascode on IB_EA alone lets all 60 runs converge, and IB_EA needs no
+   more, because its drain follows VOUT and not VIN.
 
 Special runs
 ------------

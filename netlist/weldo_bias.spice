@@ -29,6 +29,9 @@ XMS4 PC ST NB VSS sg13_hv_nmos w=1u l=1u ng=1
 * charges the IB_DRV filter while ST is high, so IB_DRV need not wait for the filter to follow NB
 * a switch across the filter resistor instead broke the operating point of the whole regulator
 XMS5 PC ST NBF VSS sg13_hv_nmos w=1u l=1u ng=1
+* 0.15 pF slows the kick's onset
+* without it, runs of the whole regulator stopped with "timestep too small" as the kick began or as a load switched
+XCST ST VSS cap_cmim w=10u l=10u
 
 * output sinks, 2 uA each, cascoded like the core
 XMO1 O1 NB VSS VSS sg13_hv_nmos w=8u l=4u ng=2
