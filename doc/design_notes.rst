@@ -112,18 +112,18 @@ cascoded bias, with weldo_ea unchanged:
      - ff_hot
    * - psr_1ma_db (100 kHz)
      - 56.7
-     - 70.8
+     - 70.0
      - 52.7
-     - 70.3
+     - 69.3
      - 57.6
-     - 68.7
+     - 68.4
    * - psr_20ma_db (100 kHz)
      - 54.6
-     - 67.4
+     - 66.8
      - 48.0
-     - 63.2
+     - 62.5
      - 55.8
-     - 65.8
+     - 65.6
    * - psr_1khz_db (20 mA)
      - 54.9
      - 71.5
@@ -133,11 +133,11 @@ cascoded bias, with weldo_ea unchanged:
      - 71.9
    * - psr_1mhz_db (20 mA)
      - 47.5
-     - 55.0
+     - 56.0
      - 41.4
-     - 49.1
+     - 49.7
      - 49.8
-     - 58.2
+     - 59.2
    * - alpha_n2
      - 0.025
      - 0.022
@@ -187,18 +187,18 @@ ss_cold, 1 uF) gives, in dB:
      - 59.0
    * - Cascoded bias
      - 66.3
-     - 65.0
+     - 65.1
      - 63.3
-     - 61.9
-     - 63.2
      - 61.6
-     - 53.7
-     - 49.1
-     - 46.9
-     - 50.3
-     - 50.1
+     - 62.5
+     - 62.1
+     - 54.4
+     - 49.7
+     - 47.8
+     - 51.7
+     - 51.5
 
-Above 2 MHz the new bias is 3 to 9 dB worse. Every row is taken at 100 kHz.
+At 5 and 10 MHz the new bias is 1 to 8 dB worse. Every row is taken at 100 kHz.
 
 Block runs at ss_cold, 20 mA, with ideal current sinks in place of each bias
 output in turn, showed that only IB_DRV matters at 100 kHz. With all five
@@ -263,7 +263,7 @@ tt). The shares below sum each group's sources in quadrature.
      - 90.8 uV
      - 90.7 uV
      - 9.9 uV
-     - 11.7 uV
+     - 11.8 uV
      - 87.2 uV
      - 20.8 uV
 
@@ -385,7 +385,7 @@ Cascodes with too little drain voltage below them
    330 kohm gives 0.45 to 0.6 V, and the outputs move by 0.05 %/V or less.
 
 Output conductance at high drain voltage
-   IB_WIN and IB_START sit 2.0 to 2.8 V above VSS. Above about 2.4 V the hv
+   IB_WIN and IB_START sit 1.9 to 2.8 V above VSS. Above about 2.4 V the hv
    sink's output conductance rises steeply (0.02 %/V at 1.5 V, 1 %/V at 3.3 V
    at ss_cold and ff_hot), so those outputs moved by up to 0.14 %/V with
    cascodes of 4 um length. Cascodes of 16 um by 8 um bring them to 0.05 %/V
@@ -397,8 +397,8 @@ Bias ripple at 100 kHz
    resistor (330 kohm at tt) and about 2 pF of cascode gates, so NC and then
    NB follow VIN above a few kHz. PSR at 100 kHz and 20 mA was 52.5 dB at
    ss_cold. Capacitors on NC or PC helped only from about 20 pF. The IB_DRV
-   sink alone now takes its gate through a 1 Mohm, 2.4 pF filter, which gives
-   63.2 dB. Twice the time constant gained 1.5 dB more but delayed IB_DRV at
+   sink alone now takes its gate through a 1 Mohm, 2.4 pF filter, which gave
+   63.2 dB (62.5 dB in the final netlist). Twice the time constant gained 1.5 dB more but delayed IB_DRV at
    start-up from 22 to 34 us at ss_cold.
 
 IB_DRV filter slowed the core's start
@@ -409,7 +409,7 @@ IB_DRV filter slowed the core's start
    of the whole regulator: gmin and source stepping failed and the transient
    fallback stopped at VOUT = 0.51 V. A second start-up device now kicks the
    filter node from PC, like the one that kicks NB, and the core settles in
-   10.7 us at ss_cold. IB_DRV reaches 90 % in 22 us from the start of the
+   10.6 us at ss_cold. IB_DRV reaches 90 % in 22 us from the start of the
    ramp at ss_cold and in 16 us at tt.
 
 Filter capacitor leakage
@@ -424,6 +424,16 @@ Short-circuit transient with a large IB_EA cascode
    and IB_EA, one lv PMOS gate voltage below VOUT, falls with it. A 4 um by
    1 um cascode on IB_EA alone lets all 60 runs converge, and IB_EA needs no
    more, because its drain follows VOUT and not VIN.
+
+Transient convergence at the start-up kick
+   With the small IB_EA cascode, a whole run of ``signoff run`` still lost
+   two transients to "timestep too small": start-up at tt with 0.47 uF, at
+   VIN = 1.3 V just as the start node rose and the kick began, and status at
+   ff_hot with VREF for 1.20 V, at a load switch. The start-up run passes
+   that instant with a 1 ns step limit, and every node was smooth there, so
+   this is a convergence failure, not a circuit fault. 0.15 pF of MIM on the
+   start node slows the kick's onset, and both runs and all 63 short-circuit
+   runs then converge.
 
 Special runs
 ------------

@@ -127,7 +127,7 @@ fault in this project.
      - Both bias mirrors and every output are cascoded, so each output moves
        by 0.05 %/V or less from 3.0 to 3.6 V. IB_DRV takes its gate through a
        1 Mohm, 2.4 pF filter, because the core still ripples by 3 %/V at
-       100 kHz. PSR at 100 kHz is 63 to 71 dB at 1 and 20 mA on the
+       100 kHz. PSR at 100 kHz is 62.5 to 70.0 dB at 1 and 20 mA on the
        schematic, with weldo_ea unchanged.
      - psr rows and stretch rows; the psr bench prints bias_line_pct_per_v,
        psr_1khz_db and psr_1mhz_db; make psr_sweep (design notes)

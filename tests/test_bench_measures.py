@@ -1,4 +1,5 @@
 """The benches' own measurements, run on a stand-in regulator with known answers."""
+import math
 import re
 import subprocess
 
@@ -63,6 +64,17 @@ def test_psr_known_coupling(tmp_path, line, psr):
     assert figures["psr_20ma_db"] == pytest.approx(psr, abs=0.05)
     assert figures["psr_1khz_db"] == pytest.approx(psr, abs=0.05)
     assert figures["psr_1mhz_db"] == pytest.approx(psr, abs=0.05)
+
+
+def test_psr_sweep_follows_the_output_capacitor(tmp_path):
+    # 1 ohm inside against the 1 uF part (10 mohm, 0.5 nH): a low-pass from the 40 dB coupling
+    figures = run_bench(tmp_path, "psr_sweep", line=0.01, rout=1.0)
+    for label, frequency in [("10hz", 10.0), ("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7)]:
+        w = 2 * math.pi * frequency
+        part = 1 / (1j * w * 1e-6) + 0.01 + 1j * w * 0.5e-9
+        psr = -20 * math.log10(0.01 * abs(part / (1.0 + part)))
+        assert figures[f"psr_{label}_db"] == pytest.approx(psr, abs=0.05)
+    assert len([name for name in figures if name.startswith("psr_")]) == 19
 
 
 @pytest.mark.parametrize("rout, undershoot", [(0.5, 9.95), (1.0, 19.9)])

@@ -34,33 +34,33 @@ sequencer.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from the
-whole run `signoff run signoff/weldo.toml` that `.ci/run` made on 2026-12-23
-in a fresh clone of this tree, which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 °C), ss_cold
+whole run `signoff run signoff/weldo.toml -j 2` made on 2026-12-24 in this
+tree after the bias was cascoded, which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 °C), ss_cold
 (3.0 V, −40 °C, wcs passives) and ff_hot (3.6 V, 105 °C, bcs passives).
 "Worst" is the worst figure over every corner the row runs at, and "where"
 names that corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| output_error_high (mean + 3σ, 20 samples) | ≤ 30 mV | 15.7 mV | ss_cold, −40 °C | met |
-| output_error_low (mean − 3σ, 20 samples) | ≥ −30 mV | −15.1 mV | ss_cold, −40 °C | met |
-| output_error_high_stretch, output_error_low_stretch | ±15 mV | 15.7, −15.1 mV | ss_cold, −40 °C | missed, stretch |
-| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 3.16 mV | ss_cold | met |
-| psr_1ma (100 kHz, 1 µF) | ≥ 45 dB | 52.7 dB | ss_cold | met |
-| psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 48.0 dB | ss_cold | met |
-| psr_1ma_stretch, psr_20ma_stretch | ≥ 60 dB | 52.7, 48.0 dB | ss_cold | missed, stretch |
-| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 4.3 mV | ss_cold | met |
-| short_circuit | 30 to 60 mA | 36.7 to 44.0 mA | ss_cold, ff_hot | met |
-| short_circuit_3sigma (20 samples) | 30 to 60 mA | 35.2 to 45.6 mA | ss_cold, ff_hot | met |
+| output_error_high (mean + 3σ, 20 samples) | ≤ 30 mV | 11.6 mV | ss_cold, 105 °C | met |
+| output_error_low (mean − 3σ, 20 samples) | ≥ −30 mV | −13.1 mV | ff_hot, 105 °C | met |
+| output_error_high_stretch, output_error_low_stretch | ±15 mV | 11.6, −13.1 mV | ss_cold, ff_hot, 105 °C | met, stretch |
+| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 3.35 mV | ss_cold | met |
+| psr_1ma (100 kHz, 1 µF) | ≥ 45 dB | 68.4 dB | ff_hot | met |
+| psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 62.5 dB | ss_cold | met |
+| psr_1ma_stretch, psr_20ma_stretch | ≥ 60 dB | 68.4, 62.5 dB | ff_hot, ss_cold | met, stretch |
+| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 4.6 mV | ss_cold | met |
+| short_circuit | 30 to 60 mA | 36.8 to 44.0 mA | ss_cold, ff_hot | met |
+| short_circuit_3sigma (20 samples) | 30 to 60 mA | 34.9 to 45.9 mA | ss_cold, ff_hot | met |
 | ilim_stable | ≤ 10 % | 0.00002 % | ss_cold | met |
 | status_accepts_1v20 | accepted | accepted | every corner | met |
 | status_rejects_1v15, status_rejects_1v25 | rejected | rejected | every corner | met |
-| quiescent (test block off) | ≤ 120 µA | 94.6 µA | tt | met |
-| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 68.5° | tt, 0.47 µF, 20 mA | met |
+| quiescent (test block off) | ≤ 120 µA | 91.3 µA | tt | met |
+| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 80.8° | tt, 0.47 µF, 20 mA | met |
 | startup_overshoot | ≤ 1.30 V | 1.203 V | ss_cold, 1 µF | met |
-| startup_settles (1 ms after the ramp) | ≤ 30 mV | 2.9 mV | ss_cold, 0.47 µF | met |
-| bias_startup | ≤ 20 µs | 5.6 µs | ss_cold | met |
-| function_typical, function (2 to 18 mA at 1 MHz, VIN ripple) | ≤ 30 mV | 1.1 mV (tt), 3.1 mV | ff_hot | met |
+| startup_settles (1 ms after the ramp) | ≤ 30 mV | 2.7 mV | ss_cold, 0.47 µF | met |
+| bias_startup | ≤ 20 µs | 10.6 µs | ss_cold | met |
+| function_typical, function (2 to 18 mA at 1 MHz, VIN ripple) | ≤ 30 mV | 2.2 mV (tt), 4.8 mV | ff_hot | met |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
 | window_trip_low, window_trip_high (weldo_window alone) | ±5 mV | 0.28, −0.28 mV | tt | met |
 | window_flags_disabled, window_flags_bias_open, window_flags_vddd_absent | ≤ 0.1 V | 12 µV | ff_hot | met |
