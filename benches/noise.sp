@@ -10,7 +10,8 @@ xidle l0 l1 l2 l3 sh te idle
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
 xc vout 0 cpart c=1u
 iload vout 0 1m
-.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 * KLU gives wrong .noise results
 option sparse

@@ -10,7 +10,8 @@ xidle l0 l1 l2 l3 sh te idle
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
 xc vout 0 cpart c=1u
 iload vout 0 20m
-.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
+.nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 * made before the first analysis, so they stay in the constant plot that every analysis can read
 compose frequencies values 10 20 50 100 200 500 1e3 2e3 5e3 1e4 2e4 5e4 1e5 2e5 5e5 1e6 2e6 5e6 1e7
