@@ -39,11 +39,13 @@ Loop poles
 ----------
 
 ``signoff sim signoff/weldo.toml loop_gain --corner ss_cold`` prints the
-3 dB point of each stage with the loop closed at DC. At 0.47 uF and 20 mA the
-n1 pole is at 14.1 MHz, N2 at 17.5 MHz and VG at 25.5 MHz, against a
-crossover of 3.0 MHz and a phase margin of 86 degrees. The n1 and N2 poles
-miss the 20 MHz target of the plan. The margin is met with room, so the
-target was not pursued further in the first cut. The divider's feed-forward
+3 dB point of each stage with the loop closed at DC. With the drawn amplifier
+and divider extracted, n1 lies at 11.7 to 12.6 MHz, N2 at 16.8 to 20.1 MHz
+and VG at 13.1 to 25.4 MHz over 0.47 and 1 uF and 0 to 20 mA, against a
+crossover of 3.25 MHz at 0.47 uF and 20 mA and a phase margin of 77 to 90
+degrees. In the first-cut schematic n1 was at 14.1 MHz; the longer stage 1
+mirror (for offset) and the drawn wiring lowered it. The n1 and VG poles
+miss the 20 MHz target of the plan, and the margin is met with room. The divider's feed-forward
 capacitor (0.38 pF) is about twice the input pair's gate load, which keeps
 VFB/VOUT flat, so no separate VFB pole appears.
 
@@ -297,7 +299,8 @@ Systematic offset from the stage 2 device
    voltage than the mirror's L = 2.5 um device (53 to 76 mV over corners).
    The stage 2 device's width was chosen so that n1 sits at the mirror's
    voltage at typical, which leaves a drift of about 12 mV at n1, or
-   1.5 mV at VOUT.
+   1.5 mV at VOUT. With the mirror at 4 um the device is 4 um wide (see
+   Offset of the drawn amplifier).
 
 Pass device ratio
    One 150-finger pass device carried 17 to 48 % more current than 150 times
@@ -434,6 +437,96 @@ Transient convergence at the start-up kick
    this is a convergence failure, not a circuit fault. 0.15 pF of MIM on the
    start node slows the kick's onset, and both runs and all 63 short-circuit
    runs then converge.
+
+Limit loop rang in a short and during recovery (DR-15)
+   The sense-drain cascode loop in weldo_ilim has a high-impedance pole at
+   MIRROR_GATE and another at ISENSE, with little phase left between them at
+   the short-circuit sense current. One mismatch sample at tt rang at 12.1 MHz
+   in a settled short (ripple 10.2 %), and the status run at tt rang with
+   ISENSE at 0.36 V peak to peak while VOUT recovered from the test short.
+   A 0.25 pF MIM capacitor from MIRROR_GATE to ISENSE, across the supply
+   device, splits the poles. The same sample then settles with 5e-6 %
+   ripple, every one of the 60 short-circuit samples stays below 5e-5 %, and
+   the status run recovers with ISENSE flat to 1 mV. The recovery bench alone
+   did not ring without the capacitor at any corner, so the mismatch row
+   short_ripple_mismatch and the status rows are the cases that would show
+   this fault again.
+
+VOUT ringing at the short step (DR-16)
+   The recovery bench reproduced the 1.32 V peak (1.316 V at tt). Slowing the
+   short switch's gate to a 111 ns edge left the peak at 1.326 V, because the
+   four load units opening with 1 ns gate edges step 20 mA through the ESL of
+   COUT and ring it with the on-chip capacitance of VOUT. Gate resistors on
+   every load switch (edges near 50 ns) bring the peak to 1.1999 V at tt,
+   1.2003 V at ss_cold and 1.1972 V at ff_hot
+   (``signoff sim signoff/weldo.toml recovery --corner tt``).
+
+Window trip points with mismatch
+   With 20 mismatch samples the low comparator's trip point reached 5.08 mV
+   (mean + 3 sigma) at ff_hot against the project's 5 mV row. The input pairs
+   were doubled to 80 um2 and the mirrors raised to 64 um2 (their second
+   stages kept at twice the mirror), which brings the worst to 3.42 mV
+   (``signoff sim signoff/weldo.toml window --corner ff_hot``).
+
+Ideal switch in the short-circuit bench
+   The bench's own short, an ngspice switch that snaps shut, stopped one
+   mismatch sample with "timestep too small" once the Miller capacitor was
+   in. The short is now a conductance ramped to 100 S over 100 ns.
+
+Operating points through the transient fallback (DR-18)
+   When gmin and source stepping fail, ngspice runs a short transient and
+   takes its end as the operating point. With 1 uF on VOUT that transient
+   ends while COUT still charges, so one accuracy sample at ss_cold and
+   -40 C started its load sweep at VOUT = 1.123 V with 36 mA in COUT, and
+   another gave an error of -27.6 mV that the 30 mV guard let through.
+   Nodesets on HOLD, the limit amplifier's output and RS let a plain
+   operating point converge in the cases tried, but the first point of a dc
+   sweep does not take nodesets in the same way, and a loop of plain
+   operating points over the load fell back more often. The result depends
+   on small changes of the nodesets, so it is not a fix by itself.
+
+Offset of the drawn amplifier
+   With the first-cut sizes the extracted amplifier's input offset reached
+   -3.66 mV at 3 sigma (20 samples, tt) against its 3.3 mV share of the
+   error budget. The mirror was lengthened from 2.5 um to 4 um (80 um2 each),
+   which raised D1 by 21 mV, and the common-source device was narrowed from
+   6 um to 4 um to bring HOLD back to D1. The row now reads 2.97 mV
+   (``signoff run signoff/weldo_ea.toml``). A 40 um pair met the row with
+   more room but cut the phase margin at tt, 0.47 uF and 20 mA to 34.5
+   degrees, so it was not kept.
+
+Gate contacts on one side
+   Leaving out each transistor's lower gate contact put the guard ring's
+   implant within 0.22 um of the gate end, which the kit's DRC deck flags as
+   a pSD space. Every device keeps both contacts, and the unused lower pads
+   are lengthened for the Metal2 minimum area.
+
+Resistor ends open after integer division
+   Tcl divided 237 by 2 as integers, so XRL's end wires landed 0.5 um off
+   its contacts and LVS found two open ends. The script divides in floating
+   point.
+
+Resistor marker layers
+   Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so
+   LVS found no resistors. For weldo_ea, layout/resistor_marks.py copies the
+   resistor cells' SalBlock to EXTBlock and pSD to nSD after Magic. The
+   divider's script writes its EXTBlock shape as a small GDS cell and reads
+   it back with ``gds readonly true``.
+
+Wiring capacitance in the loop
+   Adjacent HOLD and N2 trunks coupled 6 fF across stage 2, a Miller
+   capacitance on n1, so VSS now runs between them. In the first floorplan N2
+   carried 66 fF and its pole fell to 11.5 to 15.8 MHz at ss_cold; placing
+   stage 2 between its load resistor and stage 1 cut N2 to 37 fF. IBUF ran
+   beside IB_DRV (27.6 fF) and PA (14 fF), which bypassed its 80 kHz filter,
+   and the extracted loop rang near 4 MHz, so IBUF now runs outermost. HOLD
+   on a trunk over the axis of stage 1 carries 11 fF instead of 17.7 fF.
+
+Tie ring without p+ implant
+   The divider's first substrate ring was a 0.6 um contact ring with no pSD
+   around it, and DRC gave about 4,000 markers (Cnt.c, Cnt.g2, M1.c1). The
+   ring is now 0.6 um of pSD and Metal1 with a 0.3 um contact row down its
+   middle.
 
 Special runs
 ------------
