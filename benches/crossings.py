@@ -3,6 +3,7 @@
 Writes build/crossings.toml, a copy of signoff/weldo.toml's benches and cells with four
 crossing corners in place of the locked ones, and runs each bench there through signoff sim.
 """
+import os
 import re
 import subprocess
 import sys
@@ -77,7 +78,8 @@ def main():
     failed = 0
     for bench in BENCHES:
         result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench,
-                                 "--samples", "0", "-j", "2", "--out", f"build/crossings/{bench}"],
+                                 "--samples", "0", "-j", os.environ.get("CORES", "2"),
+                                 "--out", f"build/crossings/{bench}"],
                                 cwd=ROOT, capture_output=True, text=True)
         print(result.stdout, end="")
         if result.returncode:

@@ -481,9 +481,12 @@ Operating points through the transient fallback (DR-18)
    another gave an error of -27.6 mV that the 30 mV guard let through.
    Nodesets on HOLD, the limit amplifier's output and RS let a plain
    operating point converge in the cases tried, but the first point of a dc
-   sweep does not take nodesets in the same way, and a loop of plain
-   operating points over the load fell back more often. The result depends
-   on small changes of the nodesets, so it is not a fix by itself.
+   sweep did not take them in the same way, and a loop of plain operating
+   points over the load fell back more often, so the accuracy bench keeps
+   its dc sweep. With the cascoded bias in place as well, none of the 364
+   runs of ``signoff run signoff/weldo.toml`` fell back or failed gmin
+   stepping. The outcome moved with small changes of the nodesets before
+   the bias change, so a new fallback note must be taken as a fault.
 
 Offset of the drawn amplifier
    With the first-cut sizes the extracted amplifier's input offset reached

@@ -171,6 +171,7 @@ fault in this project.
        charging COUT, or passed a wrong error inside the 30 mV guard.
      - low
      - Every whole-circuit bench sets nodesets on HOLD, the limit amplifier's
-       output and RS besides VOUT, VG and N2. See the design notes for what
-       the accuracy bench still needs.
-     - the notes of the signoff run
+       output and RS besides VOUT, VG and N2. With these and the cascoded
+       bias, none of the 364 runs of a whole signoff run fell back to a
+       transient operating point or even failed gmin stepping.
+     - the notes of the signoff run; the run logs (no "Transient op")
