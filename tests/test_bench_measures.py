@@ -196,3 +196,39 @@ def test_status_word_and_verdict(tmp_path, vout_target, rout, word):
 def test_status_without_the_sequencer_gives_no_verdict(tmp_path):
     figures = run_status(tmp_path, 1.20, image=False)
     assert "accepted" not in figures and "rejected" not in figures
+
+
+def run_recovery(tmp_path, ilim=40e-3, ripple=2e-3, iref=100e-9):
+    deck = (ROOT / "benches" / "recovery.sp").read_text()
+    deck = deck.replace(".include benches/fixture.spice",
+                        f".include {ROOT / 'benches' / 'fixture.spice'}")
+    deck = deck.replace(".include netlist/weldo.spice",
+                        f".include {ROOT / 'tests' / 'cases' / 'standin_recovery.spice'}")
+    deck = deck.replace(" weldo\n", f" weldo ilim={ilim} ripple={ripple} iref={iref}\n")
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "recovery.sp"
+    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+@pytest.mark.parametrize("ilim, ripple", [(40e-3, 2e-3), (30e-3, 2e-3), (40e-3, 0.5e-3)])
+def test_recovery_ripple_and_ramp(tmp_path, ilim, ripple):
+    # the supply carries ilim twice over, once into VOUT and once to VSS, and the sine rides on it
+    figures = run_recovery(tmp_path, ilim=ilim, ripple=ripple)
+    assert figures["recovery_current_ma"] == pytest.approx(2000 * ilim, rel=0.01)
+    assert figures["recovery_ripple_pct"] == pytest.approx(100 * 2 * ripple / (2 * ilim), rel=0.03)
+
+
+def test_recovery_gate_edge_and_closing_peak(tmp_path):
+    # 100 kohm and 1 pF: 2.2 time constants from 10 to 90 %; VOUT only falls as the short closes
+    figures = run_recovery(tmp_path)
+    assert figures["short_gate_edge_ns"] == pytest.approx(219.7, rel=0.02)
+    assert figures["vout_close_peak_v"] == pytest.approx(1.2, abs=2e-3)
+
+
+def test_recovery_without_bias_gives_nothing(tmp_path):
+    figures = run_recovery(tmp_path, iref=0)
+    assert "vout_start_v" in figures and "recovery_ripple_pct" not in figures
