@@ -39,8 +39,11 @@ def run(bench, corner, vout_target=None):
                "-j", "2", "--out", str(out.relative_to(ROOT))]
     if vout_target:
         command += ["--at", f"vout_target={vout_target}"]
-    subprocess.run(command, cwd=ROOT, check=True, capture_output=True, text=True)
-    folder = next(path.parent for path in (out / "spec").rglob("run.sp"))
+    # the rows' verdicts do not matter here, only the deck written for the corner
+    subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = out / "spec" / bench / (f"{corner}_vout_target_{vout_target}" if vout_target else corner)
+    if not (folder / "run.sp").is_file():
+        sys.exit(f"swsoa: signoff sim wrote no deck in {folder}")
     shutil.copy(out / "spice" / ".spiceinit", folder)
     deck = (folder / "run.sp").read_text()
     (folder / "soa.sp").write_text(deck.replace("\n.temp", "\n.param SWSOA=1\n.temp", 1))

@@ -534,6 +534,73 @@ Tie ring without p+ implant
 Special runs
 ------------
 
+Crossing runs
+   ``make crossings`` runs the shortest bench of each block once at four
+   corners that cross the specification's ranges: ss_cold_high (ss, -40 C,
+   VIN 3.6 V, wcs passives), ff_hot_low (ff, 105 C, VIN 3.0 V, bcs
+   passives), ss_bcs (ss, -40 C, 3.0 V, bcs passives) and ff_wcs (ff, 105 C,
+   3.6 V, wcs passives). The benches run without mismatch and at their
+   default parameters (1 uF, 20 mA for loop_gain). Every figure stays inside
+   its row, so no block needed mending and no crossing row was added.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold_high
+        - ff_hot_low
+        - ss_bcs
+        - ff_wcs
+      * - pass_gate headroom at 20 mA (V)
+        - 1.208
+        - 0.744
+        - 0.597
+        - 1.355
+      * - psr_1ma_db, psr_20ma_db
+        - 70.0, 64.1
+        - 68.8, 64.9
+        - 69.5, 65.8
+        - 70.7, 66.5
+      * - bias_line_pct_per_v
+        - 0.016
+        - 0.011
+        - 0.017
+        - 0.009
+      * - pm_deg (1 uF, 20 mA)
+        - 87.2
+        - 78.6
+        - 85.1
+        - 86.8
+      * - delta_mv (load regulation)
+        - 2.75
+        - 2.79
+        - 2.08
+        - 3.21
+      * - ishort_ma, ripple_pct
+        - 36.8, 7e-5
+        - 43.8, 4e-8
+        - 44.9, 3e-6
+        - 35.9, 4e-7
+      * - vout_close_peak_v, recovery_ripple_pct
+        - 1.201, 0.73
+        - 1.196, 0.23
+        - 1.203, 0.07
+        - 1.195, 1.39
+      * - vout_peak_v, settle_error_mv, bias_settle_us
+        - 1.203, 3.2, 10.1
+        - 1.199, 1.0, 10.1
+        - 1.204, 3.9, 10.1
+        - 1.198, 1.4, 9.8
+      * - trip_lo_offset_mv, trip_hi_offset_mv
+        - 0.09, -0.09
+        - 0.08, -0.08
+        - 0.09, -0.09
+        - 0.08, -0.08
+
+   The lowest headroom is at ss_bcs, where low-resistance passives do not
+   help the pass device, and the short-circuit current spans 35.9 mA
+   (ff_wcs, RS high) to 44.9 mA (ss_bcs, RS low), inside 30 to 60 mA.
+
 Open VREF (DR-6)
    ``signoff sim signoff/weldo.toml startup --corner tt --at rref=1e12``
    leaves VREF open. The internal pull-down holds VREF at 6 to 10 uV. VOUT
