@@ -88,19 +88,25 @@ through d_cosim for 360 µs of transient.
 ## Set-up and use
 
 The machine needs ngspice 45 with XSPICE and its Icarus link (ivlng), Icarus
-Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run`
+Verilog, Magic, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run`
 installs the Debian packages that the project adds (make, patch, git,
-python3-pytest) and fails if one of the tools above is missing.
+python3-pytest, python3-numpy, and klayout for its Python module) and fails if
+one of the tools above is missing.
 
 ```
 make function    # the main job: the whole circuit with a toggling load at the typical corner
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA, tt, with its five largest sources; not run in CI
+make layout      # weldo_ea and weldo_divider drawn by Magic into build/layout/
+make layout_plots  # the pictures of both drawn cells in doc/plots/
+make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
+make swsoa       # short circuit, start-up and status at ff_hot with the kit's SWSOA = 1; not run in CI
 ```
 
 The psr_sweep and noise benches feed no row, so `signoff run` leaves them out.
-Their figures are recorded in doc/design_notes.rst.
+Their figures, the crossing runs and the SWSOA runs are recorded in
+doc/design_notes.rst and doc/design_review.rst.
 
 `signoff sim signoff/weldo.toml BENCH --corner tt` runs one bench while
 designing and leaves each run's deck and log under `build/signoff/`.
@@ -113,6 +119,7 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | rtl/ | the sequencer, and the wrapper that ngspice loads through d_cosim |
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | benches/ | one ngspice deck a bench, and the shared fixture |
-| signoff/ | weldo.toml, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | tests of the benches' measurements on a stand-in regulator, of their guards with the pass device held off, and of the logic script, with cases/ |
+| layout/ | the Magic scripts of weldo_ea and weldo_divider, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
+| signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml and weldo_divider.toml (the drawn blocks, kind analog), the locked limits and the pending list |
+| doc/ | design review, design notes and the layout pictures (doc/plots, written by `make layout_plots`) |
+| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script and of rules.py, with cases/ (stand-ins and the planted faults) |
