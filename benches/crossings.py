@@ -11,52 +11,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CORNERS = """kind = "models"
+HEADER = """kind = "models"
 kit = "ihp-sg13g2"
 
 [models]
 no_liberty = "crossing runs of the regulator's benches"
-
-[[corner]]
-name = "ss_cold_high"
-process = "ss"
-vdd = 3.6
-temp = -40
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-params = {vddd = 1.08}
-
-[[corner]]
-name = "ff_hot_low"
-process = "ff"
-vdd = 3.0
-temp = 105
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-params = {vddd = 1.32}
-
-[[corner]]
-name = "ss_bcs"
-process = "ss"
-vdd = 3.0
-temp = -40
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-params = {vddd = 1.08}
-
-[[corner]]
-name = "ff_wcs"
-process = "ff"
-vdd = 3.6
-temp = 105
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-params = {vddd = 1.32}
 """
+
+# name, process, VIN, temperature, passives, VDDD
+CORNERS = [
+    ("ss_cold_high", "ss", 3.6, -40, "wcs", 1.08),
+    ("ff_hot_low", "ff", 3.0, 105, "bcs", 1.32),
+    ("ss_bcs", "ss", 3.0, -40, "bcs", 1.08),
+    ("ff_wcs", "ff", 3.6, 105, "wcs", 1.32),
+]
 
 # the shortest bench that exercises each block
 BENCHES = ["pass_gate", "psr", "loop_gain", "load_regulation", "short_circuit", "recovery",
@@ -68,7 +36,11 @@ def crossing_config():
     text = re.sub(r'^include = .*\n', "", text, flags=re.M)
     # rows stay out, the runs only print their figures
     text = re.split(r"^\[\[spec\]\]|^# cases from|^# planted faults", text, flags=re.M)[0]
-    return CORNERS + "\n" + text
+    corners = "".join(
+        f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vin}\ntemp = {temp}\n'
+        f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\nparams = {{vddd = {vddd}}}\n'
+        for name, process, vin, temp, passives, vddd in CORNERS)
+    return HEADER + corners + "\n" + text
 
 
 def main():

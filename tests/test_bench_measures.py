@@ -12,21 +12,28 @@ from conftest import ROOT
 FIGURE = re.compile(r"^([a-z_0-9]+) += +(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
 
 
-def run_bench(tmp_path, bench, line=0.0, rout=0.5, iq=95e-6, iref=100e-9):
+def run_standin(tmp_path, bench, standin, instance, params, edit=None, timeout=120):
+    """Runs a bench's deck with a stand-in in place of the circuit, with the instance's parameters."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace(".include benches/fixture.spice",
                         f".include {ROOT / 'benches' / 'fixture.spice'}")
     deck = deck.replace(".include netlist/weldo.spice",
-                        f".include {ROOT / 'tests' / 'cases' / 'standin.spice'}")
-    deck = deck.replace("weldo\n", f"weldo line={line} rout={rout} iq={iq} iref={iref}\n")
+                        f".include {ROOT / 'tests' / 'cases' / standin}")
+    deck = deck.replace(f" {instance}\n", f" {instance} {params}\n")
+    if edit:
+        deck = edit(deck)
     title, body = deck.split("\n", 1)
-    deck = f"{title}\n.param vdd=3.3 vddd=1.2\n{body}"
     path = tmp_path / f"{bench}.sp"
-    path.write_text(deck)
+    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=timeout)
     assert result.returncode == 0, result.stdout + result.stderr
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def run_bench(tmp_path, bench, line=0.0, rout=0.5, iq=95e-6, iref=100e-9):
+    return run_standin(tmp_path, bench, "standin.spice", "weldo",
+                       f"line={line} rout={rout} iq={iq} iref={iref}")
 
 
 @pytest.mark.parametrize("rout", [0.5, -0.5])
@@ -124,19 +131,8 @@ def test_function_without_bias_gives_nothing(tmp_path):
 
 
 def run_loop_gain(tmp_path, a1=30, a2=10, p1=10e3, p2=1e6, iref=100e-9):
-    deck = (ROOT / "benches" / "loop_gain.sp").read_text()
-    deck = deck.replace(".include benches/fixture.spice",
-                        f".include {ROOT / 'benches' / 'fixture.spice'}")
-    deck = deck.replace(".include netlist/weldo.spice",
-                        f".include {ROOT / 'tests' / 'cases' / 'standin_core.spice'}")
-    deck = deck.replace("weldo_core\n", f"weldo_core a1={a1} a2={a2} p1={p1} p2={p2} iref={iref}\n")
-    title, body = deck.split("\n", 1)
-    path = tmp_path / "loop_gain.sp"
-    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return run_standin(tmp_path, "loop_gain", "standin_core.spice", "weldo_core",
+                       f"a1={a1} a2={a2} p1={p1} p2={p2} iref={iref}")
 
 
 def two_pole_margin(a0, p1, p2):
@@ -163,23 +159,14 @@ def test_loop_gain_without_bias_gives_no_margin(tmp_path):
 
 
 def run_status(tmp_path, vout_target, rout=0.5, image=True):
-    deck = (ROOT / "benches" / "status.sp").read_text()
-    deck = deck.replace(".include benches/fixture.spice",
-                        f".include {ROOT / 'benches' / 'fixture.spice'}")
-    deck = deck.replace(".include netlist/weldo.spice",
-                        f".include {ROOT / 'tests' / 'cases' / 'standin_flags.spice'}")
-    deck = deck.replace(" weldo\n", f" weldo rout={rout}\n")
-    deck = re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["weldo_seq_cosim.vvp"]', deck)
-    deck = deck.replace(".param vout_target=1.2", f".param vout_target={vout_target}")
-    title, body = deck.split("\n", 1)
-    path = tmp_path / "status.sp"
-    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
+    def edit(deck):
+        deck = re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["weldo_seq_cosim.vvp"]', deck)
+        return deck.replace(".param vout_target=1.2", f".param vout_target={vout_target}")
+
     if image:
         shutil.copy(ROOT / "build" / "weldo_seq_cosim.vvp", tmp_path)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return run_standin(tmp_path, "status", "standin_flags.spice", "weldo", f"rout={rout}",
+                       edit=edit, timeout=300)
 
 
 @pytest.mark.parametrize("vout_target, rout, word", [(1.20, 0.5, 127), (1.15, 0.5, 33), (1.25, 0.5, 33),
@@ -199,19 +186,8 @@ def test_status_without_the_sequencer_gives_no_verdict(tmp_path):
 
 
 def run_recovery(tmp_path, ilim=40e-3, ripple=2e-3, iref=100e-9):
-    deck = (ROOT / "benches" / "recovery.sp").read_text()
-    deck = deck.replace(".include benches/fixture.spice",
-                        f".include {ROOT / 'benches' / 'fixture.spice'}")
-    deck = deck.replace(".include netlist/weldo.spice",
-                        f".include {ROOT / 'tests' / 'cases' / 'standin_recovery.spice'}")
-    deck = deck.replace(" weldo\n", f" weldo ilim={ilim} ripple={ripple} iref={iref}\n")
-    title, body = deck.split("\n", 1)
-    path = tmp_path / "recovery.sp"
-    path.write_text(f"{title}\n.param vdd=3.3 vddd=1.2\n{body}")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return run_standin(tmp_path, "recovery", "standin_recovery.spice", "weldo",
+                       f"ilim={ilim} ripple={ripple} iref={iref}")
 
 
 @pytest.mark.parametrize("ilim, ripple", [(40e-3, 2e-3), (30e-3, 2e-3), (40e-3, 0.5e-3)])
