@@ -71,8 +71,17 @@ fault in this project.
      - medium
      - Pass and sense devices are drawn at L = 0.6 um. Three hv diodes clamp
        VG - VOUT below 3.0 V at 100 uA.
-     - short_circuit; the SWSOA run is not yet recorded (pending row
-       dr7_swsoa)
+     - short_circuit; ``make swsoa`` (ff_hot, VIN 3.6 V). The kit's model
+       flags every hv device that spans VIN, with VDS, VGS or VGD up to the
+       3.6 V supply against its 3.0 V, and drain or source to bulk above its
+       1.6 V, in the short circuit (214 items), start-up (220) and status
+       (290). These follow from the specified VIN range on devices that the
+       kit rates for 3.3 V, and are recorded, not mended. The model also
+       reported 1.63 V across stage 2's lv common-source device in the short
+       and up to 3.1 V on the lv ILIM_OK driver in start-up, but the saved
+       waveforms hold HOLD below 0.26 V and ILIM_SHIFT below 1.32 V, so those
+       reports came from Newton iterates, which the model checks as well. No
+       lv device exceeds its rating.
    * - DR-8
      - Every systematic error of the limit pushes it up, and ff_hot with
        mismatch reaches 56 to 61 mA.
