@@ -33,45 +33,66 @@ sequencer.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the
-whole run `signoff run signoff/weldo.toml -j 2` made on 2026-12-24 in this
-tree after the bias was cascoded, which ended in SIGNOFF OPEN. The corners are tt (3.3 V, 27 °C), ss_cold
-(3.0 V, −40 °C, wcs passives) and ff_hot (3.6 V, 105 °C, bcs passives).
-"Worst" is the worst figure over every corner the row runs at, and "where"
-names that corner.
+Every figure below comes from the whole run `signoff run signoff/weldo.toml`
+that `.ci/run` made on 2026-12-24 in a fresh clone of this tree with an empty
+HOME, which ended in SIGNOFF OPEN (34 of 38 rows met, the other four pending).
+weldo_ea and weldo_divider are drawn, and every bench simulates their
+extraction (capacitance only). The other blocks are schematics with estimated
+wire loads. The corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, −40 °C, wcs
+passives) and ff_hot (3.6 V, 105 °C, bcs passives). "Worst" is the worst
+figure over every corner the row runs at, and "where" names that corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| output_error_high (mean + 3σ, 20 samples) | ≤ 30 mV | 11.6 mV | ss_cold, 105 °C | met |
-| output_error_low (mean − 3σ, 20 samples) | ≥ −30 mV | −13.1 mV | ff_hot, 105 °C | met |
-| output_error_high_stretch, output_error_low_stretch | ±15 mV | 11.6, −13.1 mV | ss_cold, ff_hot, 105 °C | met, stretch |
-| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 3.35 mV | ss_cold | met |
-| psr_1ma (100 kHz, 1 µF) | ≥ 45 dB | 68.4 dB | ff_hot | met |
-| psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 62.5 dB | ss_cold | met |
-| psr_1ma_stretch, psr_20ma_stretch | ≥ 60 dB | 68.4, 62.5 dB | ff_hot, ss_cold | met, stretch |
-| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 4.6 mV | ss_cold | met |
-| short_circuit | 30 to 60 mA | 36.8 to 44.0 mA | ss_cold, ff_hot | met |
-| short_circuit_3sigma (20 samples) | 30 to 60 mA | 34.9 to 45.9 mA | ss_cold, ff_hot | met |
-| ilim_stable | ≤ 10 % | 0.00002 % | ss_cold | met |
-| status_accepts_1v20 | accepted | accepted | every corner | met |
-| status_rejects_1v15, status_rejects_1v25 | rejected | rejected | every corner | met |
-| quiescent (test block off) | ≤ 120 µA | 91.3 µA | tt | met |
-| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 80.8° | tt, 0.47 µF, 20 mA | met |
-| startup_overshoot | ≤ 1.30 V | 1.203 V | ss_cold, 1 µF | met |
-| startup_settles (1 ms after the ramp) | ≤ 30 mV | 2.7 mV | ss_cold, 0.47 µF | met |
-| bias_startup | ≤ 20 µs | 10.6 µs | ss_cold | met |
-| function_typical, function (2 to 18 mA at 1 MHz, VIN ripple) | ≤ 30 mV | 2.2 mV (tt), 4.8 mV | ff_hot | met |
+| output_error_high (mean + 3σ, 20 samples) | ≤ 30 mV | 13.2 mV | ss_cold, −40 °C | met, extracted core |
+| output_error_low (mean − 3σ, 20 samples) | ≥ −30 mV | −12.3 mV | ff_hot, 105 °C | met, extracted core |
+| output_error_high_stretch, output_error_low_stretch | ±15 mV | 13.2, −12.3 mV | ss_cold, ff_hot | met, stretch |
+| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 2.89 mV | ss_cold | met, extracted core |
+| psr_1ma (100 kHz, 1 µF) | ≥ 45 dB | 69.3 dB | ff_hot | met, extracted core |
+| psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 62.9 dB | ss_cold | met, extracted core |
+| psr_1ma_stretch, psr_20ma_stretch | ≥ 60 dB | 69.3, 62.9 dB | ff_hot, ss_cold | met, stretch |
+| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 3.96 mV | ss_cold | met, extracted core |
+| short_circuit | 30 to 60 mA | 36.8 to 44.0 mA | ss_cold, ff_hot | met, extracted core |
+| short_circuit_3sigma (20 samples) | 30 to 60 mA | 34.5 to 46.1 mA | ss_cold, ff_hot | met, extracted core |
+| ilim_stable | ≤ 10 % | 0.00004 % | ss_cold | met, extracted core |
+| status_accepts_1v20 | accepted | accepted | every corner | met, extracted core |
+| status_rejects_1v15, status_rejects_1v25 | rejected | rejected | every corner | met, extracted core |
+| quiescent (test block off) | ≤ 120 µA | 91.3 µA | tt | met, extracted core |
+| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 71.4° | tt, 0.47 µF, 20 mA | met, extracted core |
+| startup_overshoot | ≤ 1.30 V | 1.203 V | ss_cold, 1 µF | met, extracted core |
+| startup_settles (1 ms after the ramp) | ≤ 30 mV | 3.1 mV | ss_cold, 0.47 µF | met, extracted core |
+| bias_startup | ≤ 20 µs | 12.6 µs | ss_cold | met, extracted core |
+| function_typical, function (2 to 18 mA at 1 MHz, VIN ripple) | ≤ 30 mV | 1.4 mV (tt), 4.1 mV | ff_hot | met, extracted core |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
-| window_trip_low, window_trip_high (weldo_window alone) | ±5 mV | 0.28, −0.28 mV | tt | met |
-| window_flags_disabled, window_flags_bias_open, window_flags_vddd_absent | ≤ 0.1 V | 12 µV | ff_hot | met |
-| window_ilim_flag | ≥ 0.9 V | 1.08 V | ss_cold | met |
 | model_psr_agreement | ≤ 3 dB | none | | pending, no model yet |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | none | | pending, no flow yet |
 
-The window rows are the project's own and hold the fail-safe cases of the
-window comparator. The PSR rows are met on the schematic only. The specification asks for them
-on the extracted core, which waits for the layout. Everything still open is
-listed, with its reason, in `signoff/pending`, which CI prints.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| window_trip_low, window_trip_high (weldo_window alone, 20 samples) | ±5 mV | 3.42, −2.29 mV | ff_hot |
+| window_flags_disabled, window_flags_bias_open, window_flags_vddd_absent | ≤ 0.1 V | 12 µV | ff_hot |
+| window_ilim_flag | ≥ 0.9 V | 1.08 V | ss_cold |
+| short_ripple_mismatch (every one of 20 samples) | ≤ 10 % | 0.00006 % | ss_cold |
+| recovery_ripple (recovery from the test short) | ≤ 10 % | 1.22 % | ff_hot |
+| short_closing_peak | ≤ 1.32 V | 1.201 V | ss_cold |
+| ea_latchup_ties, divider_latchup_ties (LU.b) | ≤ 20 µm | 2.94, 0 µm | GDS |
+| ea_wide_metal, divider_wide_metal | 0 | 0, 0 | GDS |
+
+The drawn blocks are signed off by their own configurations in the same CI
+run, each with SIGNOFF PASS (DRC zero, LVS matched):
+
+| Configuration | Row | Limit | Figure | Area |
+|---|---|---|---|---|
+| signoff/weldo_ea.toml | ea_offset (input offset, mean ± 3σ, 20 samples, extracted) | ±3.3 mV | 2.97 mV | 53,164 µm² |
+| signoff/weldo_divider.toml | divider_ratio (ratio error, mean ± 3σ, 20 samples, extracted) | ±0.17 % | −0.162 % | 6,714 µm² |
+
+The divider's mismatch runs and the amplifier's offset runs are at tt, where
+signoff notes that resistors are typical. Output noise is 74 to 91 µV rms
+from 10 Hz to 100 kHz (.noise, `make noise`), set by stage 1's input pair and
+mirror, above the 50 µV aim. Everything still open is listed, with its
+reason, in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -80,10 +101,15 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 367 s on 8 cores in a fresh clone with an empty HOME, of which
-the sign-off run's spec check took 320 s (about 36 CPU minutes). The slowest
-bench is status, whose runs take up to 135 s each, because the sequencer runs
-through d_cosim for 360 µs of transient.
+`.ci/run` took 590 s on 8 cores in a fresh clone with an empty HOME, of which
+the whole-circuit configuration's spec check took 385 s. The same run in the
+working tree used about 45 CPU minutes (`time signoff run signoff/weldo.toml`),
+so a 2-core machine needs roughly 25 to 30 minutes. The slowest bench is
+status, whose runs take about 2 minutes each (125 s at ff_hot,
+`time signoff sim signoff/weldo.toml status --corner ff_hot --at vout_target=1.2 --samples 0 -j 1`),
+because the sequencer runs through d_cosim for 360 µs of transient. The
+project's tests take about 3 minutes, most of it in the status stand-in and
+the guard tests that run signoff.
 
 ## Set-up and use
 
