@@ -2,12 +2,7 @@
 .include benches/fixture.spice
 .include netlist/weldo.spice
 vsup vsup 0 dc {vdd} sin({vdd} 0.1 100k)
-rsup vsup vin 0.2
-vref vrs 0 0.4
-rref vrs vref 1k
-xref vwlo vwhi vddd refs vddd={vddd}
-xidle l0 l1 l2 l3 sh te idle
-xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+.include benches/board.spice
 xc vout 0 cpart c=1u
 * cpu load, 2 to 18 mA at 1 MHz with 20 ns edges
 iload vout 0 pulse(2m 18m 5u 20n 20n 480n 1u)

@@ -2,12 +2,7 @@
 .include benches/fixture.spice
 .include netlist/weldo.spice
 vsup vsup 0 {vdd}
-rsup vsup vin 0.2
-vref vrs 0 0.4
-rref vrs vref 1k
-xref vwlo vwhi vddd refs vddd={vddd}
-xidle l0 l1 l2 l3 sh te idle
-xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
+.include benches/board.spice
 xc vout 0 cpart c=1u
 iload vout 0 0
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35

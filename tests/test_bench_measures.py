@@ -15,6 +15,7 @@ FIGURE = re.compile(r"^([a-z_0-9]+) += +(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
 def run_standin(tmp_path, bench, standin, instance, params, edit=None, timeout=120):
     """Runs a bench's deck with a stand-in in place of the circuit, with the instance's parameters."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = deck.replace(".include benches/board.spice\n", (ROOT / "benches" / "board.spice").read_text())
     deck = deck.replace(".include benches/fixture.spice",
                         f".include {ROOT / 'benches' / 'fixture.spice'}")
     deck = deck.replace(".include netlist/weldo.spice",
