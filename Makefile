@@ -27,7 +27,8 @@ build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
 	@mkdir -p build/layout
 	@rm -f build/layout/weldo_ea.magic.gds
 	cd build/layout && WELDO_EA_GDS=weldo_ea.magic.gds \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >weldo_ea.magic.log 2>&1
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >weldo_ea.magic.log 2>&1 \
+		|| (tail -20 weldo_ea.magic.log; exit 1)
 	$(PYTHON) layout/resistor_marks.py build/layout/weldo_ea.magic.gds $@
 
 # magic runs in build/layout, where it also leaves the EXTBlock cell it writes
@@ -59,14 +60,14 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole circuit with a toggling load at the typical corner
-function: rtl
+function: all
 	signoff sim signoff/weldo.toml function --corner tt
 
 # PSR from 10 Hz to 10 MHz at 20 mA, slow and cold; no row uses it, so CI leaves it out
-psr_sweep:
+psr_sweep: all
 	signoff sim signoff/weldo.toml psr_sweep --corner ss_cold --out build/signoff/psr_sweep
 
 # integrated output noise at 1 and 20 mA and its largest sources
-noise:
+noise: all
 	signoff sim signoff/weldo.toml noise --corner tt --out build/signoff/noise
 	cat build/signoff/noise/spec/noise/tt/post.log
