@@ -372,7 +372,10 @@ d_cosim path
    ngspice lower-cases the sim_args path, so an absolute path with capitals
    cannot be opened. The status bench names the compiled sequencer relative
    to its run folder. A missing image only warns and holds every output at
-   0, so the bench prints accepted and rejected only when DONE is high.
+   0, so the bench prints accepted and rejected only when DONE is high. In one
+   run of the project's tests out of two, though, ngspice hung without using
+   the processor after that warning, until the test's 300 s time-out. The test
+   of the missing verdict now holds START low with the image present.
 
 Bias followed VIN (DR-14)
    The first beta multiplier had no cascodes, so the drains of one PMOS and
