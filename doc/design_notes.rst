@@ -486,7 +486,9 @@ Operating points through the transient fallback (DR-18)
    operating point converge in the cases tried, but the first point of a dc
    sweep did not take them in the same way, and a loop of plain operating
    points over the load fell back more often, so the accuracy bench keeps
-   its dc sweep. With the cascoded bias in place as well, none of the 364
+   its dc sweep and its first nodesets on VOUT, VG and N2, and the other
+   whole-circuit benches carry the new ones. With the cascoded bias, none of
+   the 364
    runs of ``signoff run signoff/weldo.toml`` fell back or failed gmin
    stepping. The outcome moved with small changes of the nodesets before
    the bias change, so a new fallback note must be taken as a fault.

@@ -179,8 +179,10 @@ fault in this project.
        settles, and one such state held VOUT at 1.123 V with 36 mA still
        charging COUT, or passed a wrong error inside the 30 mV guard.
      - low
-     - Every whole-circuit bench sets nodesets on HOLD, the limit amplifier's
-       output and RS besides VOUT, VG and N2. With these and the cascoded
-       bias, none of the 364 runs of a whole signoff run fell back to a
-       transient operating point or even failed gmin stepping.
+     - Every whole-circuit bench but accuracy sets nodesets on HOLD, the
+       limit amplifier's output and RS besides VOUT, VG and N2. Accuracy
+       keeps its first nodesets, because the first point of its dc sweep did
+       not take the new ones. With the cascoded bias, none of the 364 runs of
+       a whole signoff run fell back to a transient operating point or even
+       failed gmin stepping.
      - the notes of the signoff run; the run logs (no "Transient op")
