@@ -76,6 +76,21 @@ def test_psr_known_coupling(tmp_path, line, psr):
     assert figures["psr_1mhz_db"] == pytest.approx(psr, abs=0.05)
 
 
+BIAS_DEVICE = "@n.xdut.xcore.xbias.xmo2.nsg13_hv_nmos[ids]"
+
+
+@pytest.mark.parametrize("bias_line", [0.01, -0.02])
+def test_psr_bias_line_sensitivity(tmp_path, bias_line):
+    # the stand-in has no transistor, so its bias branch is read through the source that carries it
+    def probe(deck):
+        assert deck.count(BIAS_DEVICE) == 3
+        return deck.replace(BIAS_DEVICE, "i(v.xdut.vbias)")
+
+    figures = run_standin(tmp_path, "psr", "standin.spice", "weldo",
+                          f"line=0.01 rout=1e-6 ibias=5u bias_line={bias_line}", edit=probe)
+    assert figures["bias_line_pct_per_v"] == pytest.approx(bias_line * 100, abs=1e-3)
+
+
 def test_psr_sweep_follows_the_output_capacitor(tmp_path):
     # 1 ohm inside against the 1 uF part (10 mohm, 0.5 nH): a low-pass from the 40 dB coupling
     figures = run_bench(tmp_path, "psr_sweep", line=0.01, rout=1.0)
@@ -213,3 +228,17 @@ def test_recovery_gate_edge_and_closing_peak(tmp_path):
 def test_recovery_without_bias_gives_nothing(tmp_path):
     figures = run_recovery(tmp_path, iref=0)
     assert "vout_start_v" in figures and "recovery_ripple_pct" not in figures
+
+
+# the 1 kohm in front of VREF is the only noisy part of the stand-in, and reaches VOUT times 3
+@pytest.mark.parametrize("iref, expected", [(100e-9, True), (0, False)])
+def test_noise_integrates_the_reference_resistor(tmp_path, iref, expected):
+    figures = run_standin(tmp_path, "noise", "standin.spice", "weldo",
+                          f"line=0 rout=1e-6 iref={iref}")
+    if not expected:
+        assert "noise_1ma_uv" not in figures and "noise_20ma_uv" not in figures
+        return
+    boltzmann, kelvin = 1.380649e-23, 300.15
+    known = 3 * math.sqrt(4 * boltzmann * kelvin * 1e3 * (100e3 - 10)) * 1e6
+    assert figures["noise_1ma_uv"] == pytest.approx(known, rel=0.01)
+    assert figures["noise_20ma_uv"] == pytest.approx(known, rel=0.01)
