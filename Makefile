@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots crossings swsoa psr_sweep noise clean test function
+.PHONY: all rtl layout layout_plots crossings swsoa psr_sweep noise clean test function flow
 
 all: rtl layout
 
@@ -54,6 +54,10 @@ swsoa: all
 
 clean:
 	rm -rf build
+
+# the sequencer through the kit's OpenROAD flow, judged at slow and fast
+flow:
+	bash flow/run.sh
 
 # the project's own tests
 test: rtl
