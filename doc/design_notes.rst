@@ -277,6 +277,97 @@ reached by the bias. The bias adds at most 2.5 uV in quadrature. Its largest
 source after the change is the IB_DRV filter resistor (13.7 uV of thermal
 noise at ss_cold, 20 mA), where the first cut's was the diode XMN1 (15.0 uV).
 
+Sequencer flow
+--------------
+
+weldo_seq is placed and routed by the stock OpenROAD-flow-scripts flow for
+ihp-sg13g2. ``make flow`` runs ``flow/run.sh``, which empties build/flow,
+takes the RTL through the flow to the final layout with two threads, and then
+times the routed database in one OpenROAD session for each corner. The
+parasitics in those sessions are extracted by OpenRCX from the platform's
+rule file. The script prints route_violations, counted in the detailed
+router's final DRC report, and the worst setup and hold slack of the two
+corners. Both corners also take part in the flow's own repair
+(CORNERS = slow fast).
+
+The constraints in flow/weldo_seq.sdc are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - CLK
+     - 1000 ns period
+   * - Input transition, every input
+     - 1 ns
+   * - Input delay, RST_N, START and the three flags
+     - 0 to 250 ns after the rising edge
+   * - Output delay, every output
+     - 250 ns before the next rising edge, no hold time
+   * - Output load
+     - 20 fF
+   * - Derate, cells and nets
+     - 0.95 early, 1.05 late
+   * - Hold check
+     - removed from START, WIN_LO_OK, WIN_HI_OK and ILIM_OK
+
+The liberty fanout limit of 8 also binds the clock tree, so the tree is built
+with CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100. The tracks of Metal1 to
+Metal5 are laid on the cells' grid (0.48 um in x, 0.42 um in y) with a global
+routing adjustment of 0.3, the fill leaves out the decap cells, and hold
+repair aims at 0.05 ns of slack. The first run routed without violation and
+met timing at both corners, and no setting had to be changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Setup slack
+     - Hold slack
+   * - slow
+     - 1.08 V, 125 C
+     - 748.57 ns
+     - 0.272 ns
+   * - fast
+     - 1.32 V, -40 C
+     - 749.41 ns
+     - 0.115 ns
+
+Command: ``signoff sim signoff/weldo.toml flow -j 1``. Setup slack is the
+750 ns that the port delays leave, less the logic. The worst hold path is a
+synchronizer's first stage driving the second directly. The flow's own final
+report, with both corners in one session, gives 748.42 ns and 0.11 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Count
+     - Area
+   * - Flip-flops
+     - 33
+     - 1617 um2
+   * - Logic gates and inverters
+     - 127
+     - 1214 um2
+   * - Clock buffers and clock-tree load inverters
+     - 16
+     - 169 um2
+   * - Port and repair buffers
+     - 36
+     - 270 um2
+   * - Fill
+     - 551
+     - 5984 um2
+
+The 212 standard cells sit in a core of 97.9 um by 94.5 um (35 %
+utilization) inside a die of 133.5 um square, whose margin holds the TopMetal
+supply ring. The flow took 77 to 86 s of wall time on two threads, of which
+detailed routing took 30 s, and the whole bench with its two timing sessions
+took 88 s.
+
 Failures and fixes
 ------------------
 

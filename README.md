@@ -114,7 +114,8 @@ the guard tests that run signoff.
 ## Set-up and use
 
 The machine needs ngspice 45 with XSPICE and its Icarus link (ivlng), Icarus
-Verilog, Magic, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`. `.ci/run`
+Verilog, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME` with its OpenROAD, Yosys and KLayout, and `signoff`. `.ci/run`
 installs the Debian packages that the project adds (make, patch, git,
 python3-pytest, python3-numpy, and klayout for its Python module) and fails if
 one of the tools above is missing.
@@ -125,6 +126,7 @@ make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA, tt, with its five largest sources; not run in CI
 make layout      # weldo_ea and weldo_divider drawn by Magic into build/layout/
+make flow        # weldo_seq through OpenROAD into build/flow/, with its route and slack figures
 make layout_plots  # the pictures of both drawn cells in doc/plots/
 make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
 make swsoa       # short circuit, start-up and status at ff_hot with the kit's SWSOA = 1; not run in CI
@@ -144,6 +146,7 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | netlist/ | one hand-written subcircuit a block, and the top weldo.spice |
 | rtl/ | the sequencer, and the wrapper that ngspice loads through d_cosim |
 | tb/ | the sequencer's self-checking bench, reset test and its script |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
 | benches/ | one ngspice deck a bench, and the shared fixture |
 | layout/ | the Magic scripts of weldo_ea and weldo_divider, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml and weldo_divider.toml (the drawn blocks, kind analog), the locked limits and the pending list |
