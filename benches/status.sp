@@ -34,7 +34,7 @@ aout [d_load3 d_load2 d_load1 d_load0 d_short d_test_en
 + [load3_drv load2_drv load1_drv load0_drv short_drv test_en_drv
 + status6 status5 status4 status3 status2 status1 status0 done] seq_dac
 .model seq_adc adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
-.model seq_ivl d_cosim(simulation="ivlng" sim_args=["../../../../../../build/weldo_seq_cosim.vvp"] delay=1n)
+.model seq_ivl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/weldo_seq_cosim.vvp"] delay=1n)
 .model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n)
 
 * sequencer outputs through 100 ohm

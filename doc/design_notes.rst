@@ -277,6 +277,88 @@ reached by the bias. The bias adds at most 2.5 uV in quadrature. Its largest
 source after the change is the IB_DRV filter resistor (13.7 uV of thermal
 noise at ss_cold, 20 mA), where the first cut's was the diode XMN1 (15.0 uV).
 
+Model
+-----
+
+model/weldo.py holds the regulator's equations and model/bench.py makes its
+block runs at the corner in hand, with weldo_ea and weldo_divider extracted.
+``signoff sim signoff/weldo.toml model --corner CORNER`` runs them. Each load
+(1 and 20 mA) takes two decks:
+
+* model/open_loop.sp opens the loop at the divider's top as the loop-gain
+  bench does and holds VOUT at ac ground with 1 F. It gives the amplifier's
+  gain A = -VG/VFB, the divider's transfer to VFB, the coupling alpha from
+  VIN to VG and N2 with VFB and VOUT at ac ground, and the input-referred
+  noise at the divider's top from ``.noise``.
+* model/pass.sp holds weldo_pass at that operating point between sources and
+  reads its admittances: gm from VG, gds from VIN and gm + gmb + gds from
+  VOUT.
+
+The follower's source node gives
+
+.. math::
+
+   \frac{v_{out}}{v_{in}} = \frac{g_{ds} + g_m \alpha_{VG}}{g_s + Y_{out}}
+   \cdot \frac{1}{1 + T}, \qquad
+   T = \frac{g_m \beta A}{g_s + Y_{out}},
+
+with g_s = gm + gmb + gds and Y_out the output capacitor part (1 uF, 10 mohm,
+0.5 nH), whose pole g_s/C is the loop's dominant pole. The first term is the
+two paths of the PSR analysis in "A High-Stability Voltage Regulator with
+Transient Response Enhancement and Enhanced PSR" (Methods, PSR analysis),
+and the second is the loop. The output noise is the input-referred noise
+shaped by T/(1 + T) and integrated from 10 Hz to 100 kHz. The output error
+adds to the operating point's systematic error the 3 sigma offset of stage 1
+(the pair, and the mirror referred through gm_m/gm_p, which is read as
+VFB/(2 v(d1))), the divider's ratio sigma (sqrt(6)/3 of one unit's), the line
+term |v_out/v_in| at 10 Hz times 0.6 V, and the load term, Z_out integrated
+from 1 to 20 mA with Z_out a power law of the current between its two
+points. The model leaves out the paths from VOUT back into stage 1's supply
+and the cascode gate, which the loop suppresses.
+
+The bench also runs benches/psr.sp on the transistors and prints psr_error_db,
+the larger absolute difference at 1 and 20 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model PSR 1 / 20 mA
+     - Transistors 1 / 20 mA
+     - psr_error_db
+     - Model noise 1 / 20 mA
+     - alpha_vg 1 / 20 mA
+   * - tt
+     - 70.63 / 67.35 dB
+     - 70.68 / 67.40 dB
+     - 0.057
+     - 79.1 / 79.4 uV
+     - 0.021 / 0.028
+   * - ss_cold
+     - 69.38 / 62.86 dB
+     - 69.42 / 62.91 dB
+     - 0.046
+     - 70.6 / 71.8 uV
+     - 0.019 / 0.027
+   * - ff_hot
+     - 69.21 / 66.45 dB
+     - 69.26 / 66.53 dB
+     - 0.080
+     - 87.9 / 88.3 uV
+     - 0.030 / 0.041
+
+The model's noise is within 1 % of the noise bench at tt (78.6 and 78.7 uV
+extracted). Its output error bounds at the 1 mA operating point are +11.9 /
+-10.6 mV at tt, +14.3 / -9.9 mV at ss_cold and +9.2 / -12.9 mV at ff_hot,
+beside 13.2 / -12.3 mV from the accuracy rows over temperature. Its load
+term, 1.7 to 2.2 mV from 1 to 20 mA, is below the load_regulation bench's
+2.89 mV from 0 to 20 mA, because the span below 1 mA and the moving IBUF
+share are left out. At 20 mA, the coupling at VG (gm alpha = 4.1 mS at tt)
+outweighs the drain conductance (2.7 mS). With IB_DRV's filter capacitor
+returned to VIN (the planted fault bias_filter_to_vin), alpha_vg rises to 20
+and the model gives 15.4 / 10.0 dB against 16.1 / 14.2 dB on the
+transistors, so the rows psr_1ma and psr_20ma fail.
+
 Sequencer flow
 --------------
 

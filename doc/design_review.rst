@@ -95,9 +95,14 @@ fault in this project.
      - low
      - Step 0 requires all three flags low with TEST_EN low, and step 5
        requires WIN_LO_OK low beside ILIM_OK high. A WIN_HI_OK comparator
-       stuck high is still not caught, because no step drives VOUT above
-       VWHI.
-     - logic_bench (stuck-flag cases), status rows
+       stuck high is still not caught and the finding stands. Only VOUT
+       above VWHI exercises it, and the follower cannot sink current, so
+       that step would need a current source into VOUT inside the IP, which
+       the microcontroller's core would see above 1.23 V. A tester can still
+       catch it by raising VREF by 4 % for a second run, which must then be
+       rejected (status_rejects_1v25 shows that rejection).
+     - logic_bench (stuck-flag cases, and the planted fault
+       seq_short_step_condition), status rows
    * - DR-10
      - With VDDD absent, the gates of the short and load switches float and
        the TEST_EN shifter has no valid input.
@@ -125,8 +130,9 @@ fault in this project.
        figure of undefined sign, so a 25 mV drop read as -25 mV and passed.
      - medium
      - delta_mv is the absolute change of VOUT from 0 to 20 mA. The model's
-       psr_error_db will be the larger absolute difference at 1 and 20 mA.
-     - load_regulation; the model is not built yet (pending row model)
+       psr_error_db is the larger absolute difference at 1 and 20 mA.
+     - load_regulation, model_psr_agreement; tests/test_model.py picks the
+       larger difference with unequal values in both orders
    * - DR-14
      - PSR is set by the bias. The uncascoded beta multiplier's outputs move
        by 6 to 10 %/V with VIN, the stage 2 source copies IB_DRV 9:1 into N2,
