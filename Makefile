@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots crossings swsoa psr_sweep noise clean test function
+.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function
 
 all: rtl layout
 
@@ -43,6 +43,10 @@ layout_plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON) layout/render.py build/layout/weldo_ea.gds doc/plots/weldo_ea_layout.png
 	$(PYTHON) layout/render.py build/layout/weldo_divider.gds doc/plots/weldo_divider_layout.png
+
+# the datasheet's transient plots at tt, committed under doc/plots; too long for CI
+plots: all
+	$(PYTHON) doc/datasheet_plots.py
 
 # the shortest bench of each block at the crossings of the ranges, recorded in the design notes
 crossings: all
