@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
 CORNER = "tt"
 EXTRACTED = f"{CORNER}, weldo_ea and weldo_divider extracted"
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small")
+FAILED = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small")
 
 
 def fail(message):
@@ -63,9 +63,14 @@ def simulate(bench, vectors, at=None):
 
     # a row's verdict is left to signoff run, so only a missing deck stops here
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folders = sorted(path.parent for path in (ROOT / out / "spec" / bench).glob(f"{CORNER}*/run.sp"))
-    if not folders:
-        fail(f"signoff sim wrote no deck for {bench} (exit {result.returncode})\n{result.stdout}{result.stderr}")
+    names = [CORNER]
+    if at:
+        parameter, values = at.split("=")
+        names = [f"{CORNER}_{parameter}_{value}" for value in values.split(",")]
+    folders = [ROOT / out / "spec" / bench / name for name in names]
+    for folder in folders:
+        if not (folder / "run.sp").is_file():
+            fail(f"signoff sim wrote no {folder / 'run.sp'} (exit {result.returncode})\n{result.stdout}{result.stderr}")
 
     # the assembled deck runs again with the vectors written out, so the committed bench stays as it is
     # ngspice finds the kit's models through the start-up file that signoff wrote
@@ -82,9 +87,12 @@ def simulate(bench, vectors, at=None):
         (folder / "plot.dat").unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, env=environment,
                               capture_output=True, text=True)
-        (folder / "plot.log").write_text(done.stdout + done.stderr)
-        if done.returncode or FAILED.search(done.stdout + done.stderr):
-            fail(f"ngspice failed on {folder / 'plot.sp'} (exit {done.returncode}), see plot.log there")
+        log = done.stdout + done.stderr
+        (folder / "plot.log").write_text(log)
+        errors = [line.strip() for line in log.splitlines() if FAILED.search(line)]
+        if done.returncode or errors:
+            fail(f"ngspice failed on {folder / 'plot.sp'} ({errors[0] if errors else f'exit {done.returncode}'}), "
+                 "see plot.log there")
         data = read_wrdata(folder / "plot.dat")
         missing = [name for name in ["time", *vectors] if name not in data]
         if missing:
@@ -151,8 +159,15 @@ def short_and_recovery():
     for column, (bench, title) in enumerate(benches):
         data = simulate(bench, ["v(vout)", "i(vsup)"])[CORNER]
         time = data["time"] * 1e6
-        axes[0, column].plot(time, -data["i(vsup)"] * 1e3, color="C1")
+        current = -data["i(vsup)"] * 1e3
+        axes[0, column].plot(time, current, color="C1")
         axes[0, column].set_ylabel("VIN current (mA)")
+
+        # the hard short's first microseconds would flatten the limit, so their peak is written instead
+        axes[0, column].set_ylim(-5, 160)
+        if current.max() > 160:
+            peak = current.argmax()
+            axes[0, column].text(time[peak] + 2, 140, f"peak {current[peak]:.0f} mA at {time[peak]:.1f} us", fontsize=8)
         axes[0, column].set_title(title, fontsize=10)
         axes[1, column].plot(time, data["v(vout)"], color="C0")
         axes[1, column].set_ylabel("VOUT (V)")

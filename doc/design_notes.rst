@@ -624,3 +624,51 @@ Status at 0.47 uF (DR-4)
    runs the status bench with 0.47 uF. The status word is 127 (accepted) with
    VREF set for 1.20 V, and 33 (rejected, only the disabled-flag and short
    steps pass) for 1.15 V and 1.25 V, the same as with 1 uF.
+
+Datasheet plots
+---------------
+
+The transient plots in doc/plots (load_step.png, startup.png,
+short_recovery.png and status.png) are generated files, written by ``make
+plots``, which runs ``doc/datasheet_plots.py``. Each bench is run at tt by
+``signoff sim`` into build/plots/BENCH with weldo_ea and weldo_divider
+extracted, and the deck that signoff assembled is then run again by ngspice
+in its own folder with a ``wrdata`` of the plotted vectors. The benches save
+only the vectors of their figures, so the copy also carries a ``save`` line of
+its own, which ngspice adds to the bench's. The target took 472 s on two
+cores. No row is judged there, which is left to ``signoff run``.
+
+The current plots show the VIN current, which is the pass device's current
+plus the quiescent current (0.10 mA at 1 mA of load, 0.83 mA in the settled
+short). As the external short closes, the VIN current rises to 1.03 A at
+6.2 us and stays above 100 mA for 1.7 us before the limit holds it at
+40.9 mA. The short_circuit figures are taken from 40 to 60 us and do not
+see this peak.
+
+Mismatch runs of the short-circuit bench
+   The first run of short_circuit took 4 minutes, because the bench's
+   sampled rows added 20 mismatch runs. The script passes ``--samples 0``.
+
+Three status runs
+   The status rows ask for VREF at 1.15, 1.20 and 1.25 V, so ``signoff sim``
+   ran the bench three times (7 minutes on one core). The script passes
+   ``--at vout_target=1.2``, which leaves the two rejecting rows unmet and
+   the exit code at 1. The script therefore stops only when a deck is
+   missing or its own ngspice run fails.
+
+Short current hid the limit
+   The short's own current, i(vshort), carries the discharge of COUT through
+   the 100 S short, about 20 A at its peak, and the limit was a flat line at
+   zero. The plot shows the VIN current instead, on a scale of 160 mA with
+   the peak written beside it. The recovery bench's short lies inside the
+   test block, so the VIN current is the only one there too.
+
+Window out of sight
+   On a 0 to 1.3 V scale the 60 mV window was two lines at the top of the
+   status plot. The VOUT panel now spans 1.10 to 1.30 V and gives VOUT's
+   lowest value in the short as text.
+
+No plotting library
+   /usr/bin/python3 had no matplotlib. Debian's python3-matplotlib is
+   installed by .ci/run beside the other packages, and the script names that
+   package when the import fails.

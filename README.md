@@ -126,6 +126,7 @@ make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA, tt, with its five largest sources; not run in CI
 make layout      # weldo_ea and weldo_divider drawn by Magic into build/layout/
 make layout_plots  # the pictures of both drawn cells in doc/plots/
+make plots       # the datasheet's transient plots at tt in doc/plots/; not run in CI
 make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
 make swsoa       # short circuit, start-up and status at ff_hot with the kit's SWSOA = 1; not run in CI
 ```
@@ -147,5 +148,5 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | benches/ | one ngspice deck a bench, and the shared fixture |
 | layout/ | the Magic scripts of weldo_ea and weldo_divider, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml and weldo_divider.toml (the drawn blocks, kind analog), the locked limits and the pending list |
-| doc/ | design review, design notes and the layout pictures (doc/plots, written by `make layout_plots`) |
-| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script and of rules.py, with cases/ (stand-ins and the planted faults) |
+| doc/ | design review, design notes, the plot script and the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) |
+| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of rules.py and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
