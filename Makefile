@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots crossings swsoa psr_sweep noise clean test function flow
+.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function flow model
 
 all: rtl layout
 
@@ -44,6 +44,10 @@ layout_plots: layout
 	$(PYTHON) layout/render.py build/layout/weldo_ea.gds doc/plots/weldo_ea_layout.png
 	$(PYTHON) layout/render.py build/layout/weldo_divider.gds doc/plots/weldo_divider_layout.png
 
+# the datasheet's transient plots at tt, committed under doc/plots; too long for CI
+plots: all
+	$(PYTHON) doc/datasheet_plots.py
+
 # the shortest bench of each block at the crossings of the ranges, recorded in the design notes
 crossings: all
 	$(PYTHON) benches/crossings.py
@@ -75,3 +79,7 @@ psr_sweep: all
 noise: all
 	signoff sim signoff/weldo.toml noise --corner tt --out build/signoff/noise
 	cat build/signoff/noise/spec/noise/tt/post.log
+
+# the regulator model at the typical corner, beside its transistor PSR run; curves in model.json
+model: all
+	signoff sim signoff/weldo.toml model --corner tt --out build/signoff/model

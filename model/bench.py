@@ -90,7 +90,7 @@ def evaluate(block):
 
 def transistor_psr(root, header, netlist, folder):
     log = simulate(folder, root / "benches/psr.sp", {}, header, netlist)
-    return weldo.read_figures(log, ["psr_1ma_db", "psr_20ma_db"])
+    return weldo.read_figures(log, ["psr_1ma_db", "psr_20ma_db", "psr_1khz_db", "psr_1mhz_db"])
 
 
 def main():
@@ -159,7 +159,11 @@ def main():
         [figures["model_psr_1ma_db"], figures["model_psr_20ma_db"]],
         [transistor["psr_1ma_db"], transistor["psr_20ma_db"]])
 
-    (work / "model.json").write_text(json.dumps({"figures": figures, "curves": curves}, indent=1))
+    # the transistor points for the datasheet's PSR plot, as frequency, load and dB
+    points = [[1e3, 20e-3, transistor["psr_1khz_db"]], [PSR_FREQUENCY, 1e-3, transistor["psr_1ma_db"]],
+              [PSR_FREQUENCY, 20e-3, transistor["psr_20ma_db"]], [1e6, 20e-3, transistor["psr_1mhz_db"]]]
+    (work / "model.json").write_text(json.dumps({"figures": figures, "curves": curves, "transistor": points},
+                                                indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
