@@ -343,3 +343,341 @@ that must cover it runs the sequence a second time with VREF at 0.4167 V
      - 0
      - registered switch drives, so the analog switches see no decode
        glitches
+
+Electrical characteristics
+--------------------------
+
+Every figure below was made by ``signoff run signoff/weldo.toml`` inside
+``.ci/run``, in a fresh clone of the project with an empty HOME, and is the
+worst over the corners that the row runs at. "Extracted core" means that
+weldo_ea and weldo_divider are simulated from their drawn layout, extracted
+with capacitance, and the other blocks from their schematics with estimated
+wire loads (signoff's own table calls this "on the schematic", because six
+blocks have no layout). "Model" means model/weldo.py fed by block runs of
+the extracted core at the same corner. Noise figures come from ``.noise``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - output_error_high
+     - VOUT − 1.20 V, mean + 3σ of 20 samples, VIN 3.0 and 3.6 V, 0 and
+       20 mA, −40, 27 and 105 °C
+     - ≤ 30 mV
+     - 13.18 mV
+     - ss_cold, −40 °C
+     - extracted core
+   * - output_error_low
+     - as above, mean − 3σ
+     - ≥ −30 mV
+     - −12.32 mV
+     - ff_hot, 105 °C
+     - extracted core
+   * - output_error_high_stretch, output_error_low_stretch
+     - as above
+     - ±15 mV (stretch)
+     - 13.18, −12.32 mV
+     - ss_cold, ff_hot
+     - extracted core
+   * - load_regulation
+     - VOUT change from 0 to 20 mA, VIN 3.0 V
+     - ≤ 15 mV
+     - 2.89 mV
+     - ss_cold
+     - extracted core
+   * - psr_1ma
+     - 100 kHz, 1 mA, 1 µF
+     - ≥ 45 dB
+     - 69.26 dB
+     - ff_hot
+     - extracted core
+   * - psr_20ma
+     - 100 kHz, 20 mA, 1 µF
+     - ≥ 45 dB
+     - 62.91 dB
+     - ss_cold
+     - extracted core
+   * - psr_1ma_stretch, psr_20ma_stretch
+     - as above
+     - ≥ 60 dB (stretch)
+     - 69.26, 62.91 dB
+     - ff_hot, ss_cold
+     - extracted core
+   * - undershoot
+     - load step 0.1 to 20 mA in 1 µs, 1 µF
+     - ≤ 80 mV
+     - 3.96 mV
+     - ss_cold
+     - extracted core
+   * - short_circuit
+     - VOUT shorted outside the IP
+     - 30 to 60 mA
+     - 36.76 to 43.97 mA
+     - ss_cold, ff_hot
+     - extracted core
+   * - short_circuit_3sigma
+     - as above, mean ± 3σ of 20 samples
+     - 30 to 60 mA
+     - 34.51 to 46.11 mA
+     - ss_cold, ff_hot
+     - extracted core
+   * - ilim_stable
+     - peak-to-peak short-circuit current over its mean, settled
+     - ≤ 10 %
+     - 0.00004 %
+     - ss_cold
+     - extracted core
+   * - status_accepts_1v20
+     - status word with VREF set for VOUT = 1.20 V, sequencer through
+       d_cosim
+     - accepted
+     - accepted
+     - every corner
+     - extracted core and RTL
+   * - status_rejects_1v15, status_rejects_1v25
+     - as above, VOUT = 1.15 and 1.25 V
+     - rejected
+     - rejected
+     - every corner
+     - extracted core and RTL
+   * - quiescent
+     - VIN current 2 ms after the ramp, no load, test block off
+     - ≤ 120 µA
+     - 91.3 µA
+     - tt
+     - extracted core
+   * - phase_margin
+     - loop opened at the divider, 0.47 and 1 µF, 0, 1, 5 and 20 mA
+     - ≥ 45°
+     - 71.4°
+     - tt, 0.47 µF, 20 mA
+     - extracted core
+   * - startup_overshoot
+     - 10 µs VIN ramp, 0.47 and 1 µF
+     - ≤ 1.30 V
+     - 1.203 V
+     - ss_cold, 1 µF
+     - extracted core
+   * - startup_settles
+     - VOUT error 1 ms after the ramp
+     - ≤ 30 mV
+     - 3.12 mV
+     - ss_cold, 0.47 µF
+     - extracted core
+   * - bias_startup
+     - bias current within 10 % of its final value
+     - ≤ 20 µs
+     - 12.6 µs
+     - ss_cold
+     - extracted core
+   * - function_typical
+     - largest VOUT deviation, load toggling 2 to 18 mA at 1 MHz, ripple
+       on VIN
+     - ≤ 30 mV
+     - 1.42 mV
+     - tt
+     - extracted core
+   * - function
+     - as above, every corner
+     - ≤ 30 mV
+     - 4.07 mV
+     - ff_hot
+     - extracted core
+   * - model_psr_agreement
+     - model PSR at 100 kHz against the transistors, larger difference at
+       1 and 20 mA
+     - ≤ 3 dB
+     - 0.080 dB
+     - ff_hot
+     - model and extracted core
+   * - logic_bench
+     - failed checks of the sequencer's self-checking testbench
+     - 0
+     - 0
+     - RTL
+     - Icarus
+   * - logic_reset
+     - unknown outputs after reset
+     - 0
+     - 0
+     - RTL
+     - Icarus
+   * - flow_routed
+     - routing violations of weldo_seq
+     - 0
+     - 0
+     - routed layout
+     - OpenROAD
+   * - flow_setup
+     - worst setup slack at 1 MHz, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - 748.6 ns
+     - slow
+     - OpenROAD
+   * - flow_hold
+     - worst hold slack, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - 0.115 ns
+     - fast
+     - OpenROAD
+
+The drawn blocks are judged alone by their own configurations in the same
+run, after extraction, with 20 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - Figure
+   * - signoff/weldo_ea.toml
+     - ea_offset, input offset, mean ± 3σ
+     - ±3.3 mV
+     - 2.97 mV
+   * - signoff/weldo_divider.toml
+     - divider_ratio, ratio error, mean ± 3σ
+     - ±0.17 %
+     - −0.162 %
+
+Characteristics without a limit
+-------------------------------
+
+These come from the model bench (``signoff sim signoff/weldo.toml model
+--corner CORNER``), from block runs of the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Output noise, 10 Hz to 100 kHz, 1 / 20 mA
+     - 79.1 / 79.4 µV
+     - 70.6 / 71.8 µV
+     - 87.9 / 88.3 µV
+     - model, from .noise
+   * - DC loop gain, 1 / 20 mA
+     - 41.5 / 42.2 dB
+     - 39.7 / 37.7 dB
+     - 41.3 / 42.3 dB
+     - model
+   * - Amplifier gain VFB to VG, 1 / 20 mA
+     - 52.5 / 53.2 dB
+     - 50.7 / 48.7 dB
+     - 52.4 / 53.4 dB
+     - model
+   * - Pass device gm, 1 / 20 mA
+     - 22.2 / 147 mS
+     - 25.0 / 158 mS
+     - 19.1 / 132 mS
+     - model
+   * - Coupling VIN to VG at 100 kHz, 1 / 20 mA
+     - 0.021 / 0.028
+     - 0.019 / 0.027
+     - 0.030 / 0.041
+     - model
+   * - Input offset σ of stage 1
+     - 1.04 mV
+     - 1.07 mV
+     - 0.99 mV
+     - model
+
+The noise bench (``make noise``) gives 78.6 and 78.7 µV at tt from ``.noise``
+on the whole regulator, within 1 % of the model. Most of it is flicker noise
+of stage 1's input pair and mirror.
+
+Typical characteristics
+-----------------------
+
+The plots are made by ``make plots`` (doc/datasheet_plots.py) at tt with
+weldo_ea and weldo_divider extracted.
+
+.. figure:: plots/psr.png
+
+   Supply rejection from the model from 10 Hz to 10 MHz, with the
+   transistor runs of the psr bench as circles.
+
+.. figure:: plots/noise.png
+
+   Output noise density from ``.noise``, shaped by the model's loop.
+
+.. figure:: plots/load_step.png
+
+   Load step from 0.1 to 20 mA in 1 µs with 1 µF.
+
+.. figure:: plots/startup.png
+
+   Start-up from a 10 µs VIN ramp with 0.47 and 1 µF.
+
+.. figure:: plots/short_recovery.png
+
+   Current limit with VOUT shorted outside the IP, and the test short with
+   its recovery.
+
+.. figure:: plots/status.png
+
+   The whole test sequence through the sequencer, with VREF set for 1.20 V.
+
+Model
+-----
+
+model/weldo.py states the regulator's small-signal equations. The pass
+device is a follower, so its source node gives
+
+.. math::
+
+   \frac{v_{out}}{v_{in}} = \frac{g_{ds} + g_m \alpha_{VG}}{g_s + Y_{out}}
+   \cdot \frac{1}{1 + T}, \qquad T = \frac{g_m \beta A}{g_s + Y_{out}},
+
+where g_s = gm + gmb + gds, α_VG is the coupling from VIN to VG with the loop
+open, A the amplifier's gain from VFB to VG, β the divider's transfer and
+Y_out the output capacitor part. The output capacitor's pole g_s/C is the
+loop's dominant pole. Every parameter comes from block runs at the corner
+(model/open_loop.sp and model/pass.sp). The model also bounds the output
+error from the operating point's systematic error, stage 1's offset and the
+divider's mismatch from the kit's matching coefficients, and the line and
+load terms.
+
+Sequencer
+---------
+
+weldo_seq is synthesised from rtl/weldo_seq.sv and placed and routed by the
+kit's stock OpenROAD flow (``make flow``) with the slow (1.08 V, 125 °C) and
+fast (1.32 V, −40 °C) libraries. It holds 212 standard cells (33 flip-flops)
+on 3,270 µm² in a 133.5 µm square.
+
+Layout
+------
+
+weldo_ea and weldo_divider are drawn by Magic Tcl scripts with the kit's
+device generators (``make layout``) and pass DRC and LVS in their own
+configurations. The input pair is a common-centroid quad with dummies, the
+mirror is interdigitated, and the divider's five units are interdigitated
+with dummies at both ends. Every N+ area outside an n-well lies within
+2.94 µm of a substrate tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - weldo_ea
+     - 53,164 µm²
+   * - weldo_divider
+     - 6,714 µm²
+
+.. figure:: plots/weldo_ea_layout.png
+
+   weldo_ea.
+
+.. figure:: plots/weldo_divider_layout.png
+
+   weldo_divider.

@@ -450,6 +450,34 @@ supply ring. The flow took 77 to 86 s of wall time on two threads, of which
 detailed routing took 30 s, and the whole bench with its two timing sessions
 took 88 s.
 
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/cases that ``signoff run`` applies to
+a copy of the project, listed as a [[fault]] with the row that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that fails
+   * - ilim_rs_digits_swapped
+     - the limit resistor's length typed with two digits swapped
+     - short_circuit
+   * - bias_filter_to_vin
+     - IB_DRV's gate filter capacitor returned to VIN instead of VSS, which
+       moves the model's alpha_vg from 0.028 to 20 at tt, 20 mA
+     - psr_20ma
+   * - divider_unit_length (signoff/weldo_divider.toml)
+     - the divider units generated 290 um long instead of 300 um in the Magic
+       script
+     - LVS of weldo_divider
+   * - seq_short_step_condition
+     - the sequencer's short step passes on ILIM_OK alone, without WIN_LO_OK
+       low
+     - logic_bench
+
 Failures and fixes
 ------------------
 

@@ -33,66 +33,37 @@ sequencer.
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/weldo.toml`
-that `.ci/run` made on 2026-12-24 in a fresh clone of this tree with an empty
-HOME, which ended in SIGNOFF OPEN (34 of 38 rows met, the other four pending).
-weldo_ea and weldo_divider are drawn, and every bench simulates their
-extraction (capacitance only). The other blocks are schematics with estimated
-wire loads. The corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, −40 °C, wcs
-passives) and ff_hot (3.6 V, 105 °C, bcs passives). "Worst" is the worst
-figure over every corner the row runs at, and "where" names that corner.
-
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| output_error_high (mean + 3σ, 20 samples) | ≤ 30 mV | 13.2 mV | ss_cold, −40 °C | met, extracted core |
-| output_error_low (mean − 3σ, 20 samples) | ≥ −30 mV | −12.3 mV | ff_hot, 105 °C | met, extracted core |
-| output_error_high_stretch, output_error_low_stretch | ±15 mV | 13.2, −12.3 mV | ss_cold, ff_hot | met, stretch |
-| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 2.89 mV | ss_cold | met, extracted core |
-| psr_1ma (100 kHz, 1 µF) | ≥ 45 dB | 69.3 dB | ff_hot | met, extracted core |
-| psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 62.9 dB | ss_cold | met, extracted core |
-| psr_1ma_stretch, psr_20ma_stretch | ≥ 60 dB | 69.3, 62.9 dB | ff_hot, ss_cold | met, stretch |
-| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 3.96 mV | ss_cold | met, extracted core |
-| short_circuit | 30 to 60 mA | 36.8 to 44.0 mA | ss_cold, ff_hot | met, extracted core |
-| short_circuit_3sigma (20 samples) | 30 to 60 mA | 34.5 to 46.1 mA | ss_cold, ff_hot | met, extracted core |
-| ilim_stable | ≤ 10 % | 0.00004 % | ss_cold | met, extracted core |
-| status_accepts_1v20 | accepted | accepted | every corner | met, extracted core |
-| status_rejects_1v15, status_rejects_1v25 | rejected | rejected | every corner | met, extracted core |
-| quiescent (test block off) | ≤ 120 µA | 91.3 µA | tt | met, extracted core |
-| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 71.4° | tt, 0.47 µF, 20 mA | met, extracted core |
-| startup_overshoot | ≤ 1.30 V | 1.203 V | ss_cold, 1 µF | met, extracted core |
-| startup_settles (1 ms after the ramp) | ≤ 30 mV | 3.1 mV | ss_cold, 0.47 µF | met, extracted core |
-| bias_startup | ≤ 20 µs | 12.6 µs | ss_cold | met, extracted core |
-| function_typical, function (2 to 18 mA at 1 MHz, VIN ripple) | ≤ 30 mV | 1.4 mV (tt), 4.1 mV | ff_hot | met, extracted core |
-| logic_bench, logic_reset | 0 | 0, 0 | RTL | met |
-| model_psr_agreement | ≤ 3 dB | none | | pending, no model yet |
-| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | none | | pending, no flow yet |
-
-The project's own rows, from the same run:
+The datasheet, doc/datasheet.rst, lists every row of the specification with
+its limit, its worst figure, the corner where it falls and whether it comes
+from the model, the transistors or the routed sequencer. Its figures come
+from the whole run `signoff run signoff/weldo.toml` that `.ci/run` makes in a
+fresh clone with an empty HOME, which ends in SIGNOFF PASS with every row
+met. weldo_ea and weldo_divider are drawn, and every bench simulates their
+extraction (capacitance only). The other blocks are schematics with
+estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| window_trip_low, window_trip_high (weldo_window alone, 20 samples) | ±5 mV | 3.42, −2.29 mV | ff_hot |
-| window_flags_disabled, window_flags_bias_open, window_flags_vddd_absent | ≤ 0.1 V | 12 µV | ff_hot |
-| window_ilim_flag | ≥ 0.9 V | 1.08 V | ss_cold |
-| short_ripple_mismatch (every one of 20 samples) | ≤ 10 % | 0.00006 % | ss_cold |
-| recovery_ripple (recovery from the test short) | ≤ 10 % | 1.22 % | ff_hot |
-| short_closing_peak | ≤ 1.32 V | 1.201 V | ss_cold |
-| ea_latchup_ties, divider_latchup_ties (LU.b) | ≤ 20 µm | 2.94, 0 µm | GDS |
-| ea_wide_metal, divider_wide_metal | 0 | 0, 0 | GDS |
+| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 13.18, −12.32 mV | ss_cold −40 °C, ff_hot 105 °C |
+| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 2.89 mV | ss_cold |
+| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 69.26, 62.91 dB | ff_hot, ss_cold |
+| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 3.96 mV | ss_cold |
+| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.51 to 46.11 mA | ss_cold, ff_hot |
+| status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
+| quiescent (test block off) | ≤ 120 µA | 91.3 µA | tt |
+| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 71.4° | tt, 0.47 µF, 20 mA |
+| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.203 V, 3.12 mV, 12.6 µs | ss_cold |
+| function_typical, function | ≤ 30 mV | 1.42 mV (tt), 4.07 mV | ff_hot |
+| model_psr_agreement | ≤ 3 dB | 0.080 dB | ff_hot |
+| logic_bench, logic_reset | 0 | 0, 0 | RTL |
+| flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
 
-The drawn blocks are signed off by their own configurations in the same CI
-run, each with SIGNOFF PASS (DRC zero, LVS matched):
-
-| Configuration | Row | Limit | Figure | Area |
-|---|---|---|---|---|
-| signoff/weldo_ea.toml | ea_offset (input offset, mean ± 3σ, 20 samples, extracted) | ±3.3 mV | 2.97 mV | 53,164 µm² |
-| signoff/weldo_divider.toml | divider_ratio (ratio error, mean ± 3σ, 20 samples, extracted) | ±0.17 % | −0.162 % | 6,714 µm² |
-
-The divider's mismatch runs and the amplifier's offset runs are at tt, where
-signoff notes that resistors are typical. Output noise is 74 to 91 µV rms
-from 10 Hz to 100 kHz (.noise, `make noise`), set by stage 1's input pair and
-mirror, above the 50 µV aim. Everything still open is listed, with its
-reason, in `signoff/pending`, which CI prints.
+Both stretch rows are met (±15 mV and 60 dB). The drawn blocks' own
+configurations end in SIGNOFF PASS: ea_offset 2.97 mV (±3.3 mV) and
+divider_ratio −0.162 % (±0.17 %). Output noise from 10 Hz to 100 kHz is 71
+to 88 µV rms (model bench, from .noise), set by stage 1's input pair and
+mirror, above the 50 µV aim of the design review. Anything still open is
+listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -128,7 +99,8 @@ make noise       # output noise at 1 and 20 mA, tt, with its five largest source
 make layout      # weldo_ea and weldo_divider drawn by Magic into build/layout/
 make flow        # weldo_seq through OpenROAD into build/flow/, with its route and slack figures
 make layout_plots  # the pictures of both drawn cells in doc/plots/
-make plots       # the datasheet's transient plots at tt in doc/plots/; not run in CI
+make plots       # the datasheet's plots at tt in doc/plots/ (model PSR and noise, transients); not run in CI
+make model       # the model bench at tt, with its curves in build/signoff/model/spec/model/tt/model.json
 make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
 make swsoa       # short circuit, start-up and status at ff_hot with the kit's SWSOA = 1; not run in CI
 ```
@@ -151,5 +123,6 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | benches/ | one ngspice deck a bench, and the shared fixture |
 | layout/ | the Magic scripts of weldo_ea and weldo_divider, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml and weldo_divider.toml (the drawn blocks, kind analog), the locked limits and the pending list |
-| doc/ | design review, design notes, the plot script and the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) |
-| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of rules.py and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
+| model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
+| doc/ | the datasheet, design review, design notes, the plot script and the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) |
+| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of the model, of the flow's report reader, of rules.py and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
