@@ -72,15 +72,17 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 665 s on 8 cores in a fresh clone with an empty HOME, of which
-the whole-circuit configuration's spec check took 428 s. The same run in the
-working tree used about 45 CPU minutes (`time signoff run signoff/weldo.toml`),
-so a 2-core machine needs roughly 25 to 30 minutes. The slowest bench is
+`.ci/run` took 721 s on 8 cores in a fresh clone with an empty HOME, of which
+the whole-circuit configuration's spec check took 454 s and the project's
+140 tests 226 s. An earlier run of the same benches without the model and the
+flow used about 45 CPU minutes (`time signoff run signoff/weldo.toml`); the
+flow bench adds about 90 s on two threads and the model bench about 10 s a
+corner, so a 2-core machine needs roughly 30 minutes. The slowest bench is
 status, whose runs take about 2 minutes each (125 s at ff_hot,
 `time signoff sim signoff/weldo.toml status --corner ff_hot --at vout_target=1.2 --samples 0 -j 1`),
-because the sequencer runs through d_cosim for 360 µs of transient. The
-project's tests take about 3.5 minutes, most of it in the status stand-in and
-the guard tests that run signoff.
+because the sequencer runs through d_cosim for 360 µs of transient. Most of
+the tests' time goes to the status stand-in and the guard tests that run
+signoff.
 
 ## Set-up and use
 
