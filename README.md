@@ -76,7 +76,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 the whole-circuit configuration's spec check took 454 s and the project's
 140 tests 226 s. An earlier run of the same benches without the model and the
 flow used about 45 CPU minutes (`time signoff run signoff/weldo.toml`); the
-flow bench adds about 90 s on two threads and the model bench about 10 s a
+flow bench adds about 90 s on two threads and the model bench about 15 s a
 corner, so a 2-core machine needs roughly 30 minutes. The slowest bench is
 status, whose runs take about 2 minutes each (125 s at ff_hot,
 `time signoff sim signoff/weldo.toml status --corner ff_hot --at vout_target=1.2 --samples 0 -j 1`),
