@@ -102,11 +102,12 @@ def main():
         raise weldo.ModelError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     work = Path(work)
 
-    blocks, figures, curves = {}, {}, {}
+    blocks, supplies, figures, curves = {}, {}, {}, {}
     for name, load in LOADS.items():
         block = block_runs(root, header, netlist, work / name, load)
         supply, loop = evaluate(block)
         blocks[name] = block
+        supplies[name] = supply
 
         frequencies = block["frequency"]
         at = weldo.point(frequencies, range(len(frequencies)), PSR_FREQUENCY)
@@ -137,11 +138,9 @@ def main():
     mirror_to_pair = 1 / (2 * abs(light["d1"][0]))
     sigma_offset = weldo.offset_sigma(mirror_to_pair)
     sigma_ratio = weldo.ratio_sigma()
-    supply, _ = evaluate(light)
-    line = abs(supply[0]) * LINE_SPAN
-    zout = []
-    for block in (light, heavy):
-        zout.append(1 / abs(block["ysource"][0] + block["ygate"][0] * block["beta"][0] * block["gain"][0]))
+    line = abs(supplies["1ma"][0]) * LINE_SPAN
+    zout = [abs(weldo.output_impedance(block["ygate"][0], block["beta"][0], block["gain"][0], block["ysource"][0]))
+            for block in (light, heavy)]
     load = weldo.load_regulation(*LOAD_STEP, *zout)
     high, low = weldo.output_error(light["op"]["vref_op"], light["op"]["vfb_op"], beta,
                                    sigma_offset, sigma_ratio, line, load)

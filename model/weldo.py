@@ -104,6 +104,11 @@ def supply_gain(ydrain, ygate, alpha_vg, beta, gain, ysource, yout):
     return open_loop / (1 + loop_gain(ygate, beta, gain, ysource, yout))
 
 
+def output_impedance(ygate, beta, gain, ysource):
+    """Closed-loop impedance at VOUT without the capacitor: 1 / (gs + gm * beta * A)."""
+    return 1 / (ysource + ygate * beta * gain)
+
+
 def rejection_db(gain):
     return -20 * math.log10(abs(gain))
 
