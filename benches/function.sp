@@ -7,7 +7,7 @@ xc vout 0 cpart c=1u
 * cpu load, 2 to 18 mA at 1 MHz with 20 ns edges
 iload vout 0 pulse(2m 18m 5u 20n 20n 480n 1u)
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.1 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
-+ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref)
 tran 10n 35u

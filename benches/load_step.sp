@@ -6,7 +6,7 @@ vsup vsup 0 {vdd}
 xc vout 0 cpart c=1u
 iload vout 0 pwl(0 0.1m 5u 0.1m 6u 20m)
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.3 v(xdut.xcore.hold)=0.35
-+ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref)
 tran 20n 40u

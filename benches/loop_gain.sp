@@ -17,7 +17,7 @@ xdiv vdiv vfb 0 weldo_divider
 xc vout 0 cpart c={cout}
 iload vout 0 {iload}
 .nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4 v(xcore.hold)=0.35
-+ v(xcore.xilim.limit_out)=0 v(xcore.xilim.rs_tap)=0
++ v(xcore.xilim.limit_out)=0 v(xcore.xilim.fast)=0 v(xcore.xilim.rs_tap)=0
 .control
 let r = vector(2)
 op

@@ -6,7 +6,7 @@ vsup vsup 0 dc {vdd} ac 1
 xc vout 0 cpart c=1u
 iload vout 0 1m
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
-+ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 * KLU gives wrong .noise results
 option sparse

@@ -6,7 +6,7 @@ vsup vsup 0 dc {vdd} ac 1
 xc vout 0 cpart c=1u
 iload vout 0 20m
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
-+ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 * made before the first analysis, so they stay in the constant plot that every analysis can read
 compose frequencies values 10 20 50 100 200 500 1e3 2e3 5e3 1e4 2e4 5e4 1e5 2e5 5e5 1e6 2e6 5e6 1e7

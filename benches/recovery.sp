@@ -21,7 +21,7 @@ rl3 hisrc load3 100
 rsh shsrc short 100
 
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.1 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
-+ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) i(vsup) v(vddd) v(xdut.xcore.xload.gsh) v(xdut.xcore.isense)
 tran 10n 80u

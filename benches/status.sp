@@ -46,7 +46,7 @@ rsh short_drv short 100
 rte test_en_drv test_en 100
 
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.1 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
-+ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.rs_tap)=0
++ v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
 tran 20n 360u

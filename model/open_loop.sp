@@ -19,7 +19,7 @@ xdiv vdiv vfb 0 weldo_divider
 cground vout 0 1
 iload vout 0 {iload}
 .nodeset v(vout)=1.2 v(xcore.vg)=2.2 v(xcore.n2)=1.4 v(xcore.hold)=0.35
-+ v(xcore.xilim.limit_out)=0 v(xcore.xilim.rs_tap)=0
++ v(xcore.xilim.limit_out)=0 v(xcore.xilim.fast)=0 v(xcore.xilim.rs_tap)=0
 
 .control
 * KLU gives wrong .noise results

@@ -15,7 +15,7 @@ XCW1 VFB VSS cparasitic c=10f
 XBIAS VIN VSS VREF IB_EA IB_DRV IB_ILIM IB_WIN IB_START weldo_bias
 XEA VIN VOUT VSS VREF VFB IB_EA IB_DRV IBUF HOLD N2 VG weldo_ea
 XPASS VIN VG VOUT VSS ISENSE weldo_pass
-XILIM VIN VSS VREF ISENSE N2 IB_ILIM IBUF ILIM_HV weldo_ilim
+XILIM VIN VSS VREF ISENSE N2 VG IB_ILIM IBUF ILIM_HV weldo_ilim
 XSTART VIN VOUT VSS IB_START HOLD weldo_startup
 XLOAD VOUT VSS VDDD LOAD0 LOAD1 LOAD2 LOAD3 SHORT weldo_testload
 XWIN VIN VDDD VSS VOUT VWLO VWHI IB_WIN TEST_EN ILIM_HV WIN_LO_OK WIN_HI_OK ILIM_OK weldo_window

@@ -1,6 +1,6 @@
 * weldo_ilim
 
-.subckt weldo_ilim VIN VSS VREF ISENSE N2 IB_ILIM IBUF ILIM_HV
+.subckt weldo_ilim VIN VSS VREF ISENSE N2 VG IB_ILIM IBUF ILIM_HV
 
 * bias
 * four 1u/8u fingers at 0.5 uA each, the unit for every tail below
@@ -31,7 +31,9 @@ XMCOPYCAS RS_TOP IB_ILIM SENSE_COPY VIN sg13_hv_pmos w=64u l=1u ng=8
 * flag trips near 89 % of the limit
 XRFLAG RS_TOP RS_TAP VSS rppd w=2u l=17u b=0
 * 12 kohm, centred for 40 mA in a short at tt
-XRLIMIT RS_TAP VSS VSS rppd w=2u l=95u b=0
+* the fast path's tap sits at 1/1.1 of it
+XRFAST RS_TAP RS_FAST VSS rppd w=2u l=8.6u b=0
+XRLIMIT RS_FAST VSS VSS rppd w=2.2u l=95u b=0
 
 * buffer pull-up copy
 * 1:8 of the supply device
@@ -71,6 +73,31 @@ XMFLOAD FLAG_STAGE IB_ILIM VIN VIN sg13_hv_pmos w=1u l=8u ng=1
 XMFINVP ILIM_HV FLAG_STAGE VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMFINVN ILIM_HV FLAG_STAGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
+* fast path
+* VREF reaches the pair through a filter, because the tail swings with the load and its
+* gate capacitance on VREF alone closes a loop through the amplifier that oscillates near 7 MHz
+XRVREF VREF VREF_FAST VSS rhigh w=0.5u l=368u b=0
+XCVREF VREF_FAST VSS cap_cmim w=26u l=26u
+* tail, one bias unit so that FAST always returns to 0 V below the threshold, and 1:400
+* of the supply device, 0.7 uA at the threshold, so that it slews with the sense current
+XMFASTBIAS FAST_TAIL IB_ILIM VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+XMFASTCOPY FAST_COPY MIRROR_GATE VIN VIN sg13_hv_pmos w=1u l=1u ng=1
+XMFASTCAS FAST_TAIL IB_ILIM FAST_COPY VIN sg13_hv_pmos w=2u l=1u ng=1
+XMFASTREF FAST VREF_FAST FAST_TAIL FAST_TAIL sg13_hv_pmos w=10u l=4u ng=2
+XMFASTSENSE FAST_DIODE RS_FAST FAST_TAIL FAST_TAIL sg13_hv_pmos w=10u l=4u ng=2
+XMFASTDIODE FAST_DIODE FAST_DIODE VSS VSS sg13_hv_nmos w=10u l=4u ng=2
+XMFASTMIRROR FAST FAST_DIODE VSS VSS sg13_hv_nmos w=10u l=4u ng=2
+* kick from the sense drain, which falls well below its cascode level only while the
+* pass current rises faster than the supply device's gate can follow. Its source is the
+* copy's drain, which sits where ISENSE does, so it does not leak into FAST when hot.
+XMFASTKICK FAST ISENSE SENSE_COPY VIN sg13_hv_pmos w=4u l=0.5u ng=1
+* FAST integrates the excess, and RZ adds the zero that keeps the path stable
+XRZ FAST FAST_Z VSS rhigh w=0.5u l=11u b=0
+XCZ FAST_Z VSS cap_cmim w=36u l=36u
+XMFASTPULL VG FAST FAST_PULL VSS sg13_hv_nmos w=40u l=0.45u ng=4
+XRFASTPULL FAST_PULL VSS VSS rppd w=1u l=4u b=0
+
+
 * wire loads
 XCW1 BIAS_N VSS cparasitic c=3f
 XCW2 MIRROR_GATE VSS cparasitic c=20f
@@ -85,5 +112,10 @@ XCW10 FLAG_TAIL VSS cparasitic c=3f
 XCW11 FLAG_DIODE VSS cparasitic c=3f
 XCW12 FLAG_OUT VSS cparasitic c=3f
 XCW13 FLAG_STAGE VSS cparasitic c=3f
+XCW14 FAST_COPY VSS cparasitic c=5f
+XCW15 FAST_TAIL VSS cparasitic c=3f
+XCW16 FAST_DIODE VSS cparasitic c=3f
+XCW17 FAST VSS cparasitic c=5f
+XCW18 RS_FAST VSS cparasitic c=3f
 
 .ends weldo_ilim
