@@ -27,11 +27,11 @@ XMCOPY SENSE_COPY MIRROR_GATE VIN VIN sg13_hv_pmos w=50u l=1u ng=5
 * 64x the cascode W/L, same density at the limit, so both drains sit alike
 XMCOPYCAS RS_TOP IB_ILIM SENSE_COPY VIN sg13_hv_pmos w=64u l=1u ng=8
 
-* RS, limit at the tap, flag at the top
+* RS, limit at the tap, flag at the top, fast path's tap below
 * flag trips near 89 % of the limit
 XRFLAG RS_TOP RS_TAP VSS rppd w=2u l=17u b=0
-* 12 kohm, centred for 40 mA in a short at tt
-* the fast path's tap sits at 1/1.1 of it
+* 12 kohm in two pieces, centred for 40 mA in a short at tt
+* RS_FAST reaches VREF at 1.10 times the limit
 XRFAST RS_TAP RS_FAST VSS rppd w=2u l=8.6u b=0
 XRLIMIT RS_FAST VSS VSS rppd w=2.2u l=95u b=0
 
@@ -83,8 +83,9 @@ XCVREF VREF_FAST VSS cap_cmim w=26u l=26u
 XMFASTBIAS FAST_TAIL IB_ILIM VIN VIN sg13_hv_pmos w=1u l=8u ng=1
 XMFASTCOPY FAST_COPY MIRROR_GATE VIN VIN sg13_hv_pmos w=1u l=1u ng=1
 XMFASTCAS FAST_TAIL IB_ILIM FAST_COPY VIN sg13_hv_pmos w=2u l=1u ng=1
-XMFASTREF FAST VREF_FAST FAST_TAIL FAST_TAIL sg13_hv_pmos w=10u l=4u ng=2
-XMFASTSENSE FAST_DIODE RS_FAST FAST_TAIL FAST_TAIL sg13_hv_pmos w=10u l=4u ng=2
+* wells at VIN, so the tail's swing reaches VREF_FAST through the small Cgs alone
+XMFASTREF FAST VREF_FAST FAST_TAIL VIN sg13_hv_pmos w=10u l=4u ng=2
+XMFASTSENSE FAST_DIODE RS_FAST FAST_TAIL VIN sg13_hv_pmos w=10u l=4u ng=2
 XMFASTDIODE FAST_DIODE FAST_DIODE VSS VSS sg13_hv_nmos w=10u l=4u ng=2
 XMFASTMIRROR FAST FAST_DIODE VSS VSS sg13_hv_nmos w=10u l=4u ng=2
 * kick from the sense drain, which falls well below its cascode level only while the

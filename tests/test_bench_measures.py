@@ -133,6 +133,45 @@ def test_short_circuit_current(tmp_path):
     assert figures["ripple_pct"] == pytest.approx(0.0, abs=0.01)
 
 
+def run_short(tmp_path, bench, **params):
+    values = {"ilim": 40e-3, "ifast": 44e-3, "surge": 0, "width": 0, "iref": 100e-9}
+    values.update(params)
+    return run_standin(tmp_path, bench, "standin_short.spice", "weldo",
+                       " ".join(f"{name}={value}" for name, value in values.items()))
+
+
+@pytest.mark.parametrize("ifast, ratio", [(44e-3, 1.1), (38e-3, 0.95)])
+def test_fast_threshold_over_the_settled_limit(tmp_path, ifast, ratio):
+    # FAST rises where 40 mA and 0.1 A/V times VG above 1 V pass ifast, read against the settled 40 mA
+    figures = run_short(tmp_path, "short_circuit", ifast=ifast)
+    assert figures["ishort_ma"] == pytest.approx(40.0, abs=0.05)
+    assert figures["fast_threshold_ratio"] == pytest.approx(ratio, abs=2e-3)
+
+
+def test_fast_threshold_without_bias_gives_nothing(tmp_path):
+    figures = run_short(tmp_path, "short_circuit", iref=0)
+    assert "ishort_ma" not in figures and "fast_threshold_ratio" not in figures
+
+
+@pytest.mark.parametrize("surge, width, peak, excess", [
+    # a pulse on top of the 40 mA limit: its 50 ns average rises over 50 ns and falls over 50 ns
+    # after it, so it stays above 60 mA for the width plus 50 ns times (1 - 2*20 mA/surge)
+    (100e-3, 300e-9, 140.0, 0.330),
+    (100e-3, 1e-6, 140.0, 1.030),
+    (40e-3, 300e-9, 80.0, 0.300),
+])
+def test_hard_short_peak_and_excess(tmp_path, surge, width, peak, excess):
+    figures = run_short(tmp_path, "hard_short", surge=surge, width=width, tclose=3.1e-6)
+    assert figures["short_supply_peak_ma"] == pytest.approx(peak, abs=0.5)
+    assert figures["short_excess_us"] == pytest.approx(excess, abs=0.004)
+
+
+def test_hard_short_without_bias_gives_nothing(tmp_path):
+    figures = run_short(tmp_path, "hard_short", surge=100e-3, width=300e-9, iref=0)
+    assert "vout_start_v" in figures
+    assert "short_supply_peak_ma" not in figures and "short_excess_us" not in figures
+
+
 @pytest.mark.parametrize("line, rout, deviation", [(0.1, 0.001, 10.0), (-0.1, 0.001, 10.0), (0.05, 0.05, 5.9)])
 def test_function_deviation_is_the_larger_magnitude(tmp_path, line, rout, deviation):
     # VIN carries 0.1 V of ripple and the load toggles 2 to 18 mA, so VOUT moves by line*0.1 V
