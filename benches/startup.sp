@@ -1,7 +1,7 @@
 * weldo start-up
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param cout=1u rref=1k
+.param cout=1u rref=1k rload=1g
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vin 0.2
 vref vrs 0 0.4
@@ -10,6 +10,7 @@ xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il weldo
 xc vout 0 cpart c={cout}
+rload vout 0 {rload}
 .control
 save v(vout) v(vref) i(vref)
 tran 0.1u 1.01m
@@ -20,13 +21,16 @@ meas tran iref0 find i(vref) at=1.01m
 let ib = -i(vref)
 let ib90 = -0.9*iref0
 meas tran tbias when ib=ib90 cross=1
+meas tran trise when v(vout)=1.17 rise=1
 echo "vout_start_v = $&vend"
 if (abs(vend - 3*vref0) lt 0.03) and (-iref0 gt 50n)
   let err = abs(vend - 3*vref0)*1000
   let tb = tbias*1e6
+  let tr = trise*1e6
   echo "vout_peak_v = $&vpeak"
   echo "settle_error_mv = $&err"
   echo "bias_settle_us = $&tb"
+  echo "startup_time_us = $&tr"
 end
 .endc
 .end

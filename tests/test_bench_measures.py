@@ -126,6 +126,12 @@ def test_startup_figures(tmp_path):
     assert figures["bias_settle_us"] == pytest.approx(8.18, abs=0.05)
 
 
+def test_startup_time(tmp_path):
+    # VOUT = 1.2 V + 0.4*(VIN - 3.3 V) passes 1.17 V as the 10 us ramp passes 3.225 V
+    figures = run_bench(tmp_path, "startup", line=0.4, rout=1e-3)
+    assert figures["startup_time_us"] == pytest.approx(9.773, abs=0.01)
+
+
 def test_short_circuit_current(tmp_path):
     # 24 ohm inside: 1.176 V before the short, 1.2 V / 24.01 ohm in it
     figures = run_bench(tmp_path, "short_circuit", rout=24.0)
