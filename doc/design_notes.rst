@@ -450,6 +450,60 @@ supply ring. The flow took 77 to 86 s of wall time on two threads, of which
 detailed routing took 30 s, and the whole bench with its two timing sessions
 took 88 s.
 
+Fast current-limit path
+-----------------------
+
+In a 10 mohm short of VOUT the self-powered first stage loses its supply,
+weldo_startup pulls HOLD low and stage 2 drives N2 and VG to full scale. The
+limit amplifier slews its 2.4 pF at 1 uA, so before this path the limit took
+over only after about 1.6 us, and at tt with 1 uF and 20 mA the VIN current
+reached 1063 mA (50 ns average) and stayed above 60 mA for 1.72 us
+(``signoff sim signoff/weldo.toml hard_short --corner tt`` on the netlist
+before the fast path).
+
+The fast path in weldo_ilim pulls VG down directly, with no amplifier between
+the sense current and the gate but one pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size and reason
+   * - tap RS_FAST
+     - RS is split into 8.6 um and 95 um of rppd (4.3 and 43.2 squares), so
+       RS_FAST reaches VREF at 1.10 times the current at which RS_TAP does.
+       Both amplifiers read the same copy of the sense current, so the copy's
+       own errors cancel in the ratio.
+   * - pair and mirror
+     - hv PMOS of 10 um by 4 um and hv NMOS mirror of 10 um by 4 um, with
+       their wells at VIN. Their mismatch sets the spread of the threshold.
+   * - tail
+     - one bias unit (0.5 uA) and a 1:400 copy of the sense supply device
+       (0.7 uA at the threshold). The copy lets the pair deliver tens of uA
+       in a short and costs nothing at no load. The bias unit discharges FAST
+       whenever the current is below the threshold.
+   * - FAST
+     - 30 kohm of rhigh and 1.9 pF of MIM to VSS. The pair's excess current
+       is integrated, so the path holds RS_FAST at VREF exactly, and the zero
+       near 2.7 MHz keeps the loop through VG stable.
+   * - pull-down
+     - hv NMOS of 40 um by 0.45 um with 1 kohm of rppd under it, which sinks
+       up to about 0.3 mA from VG at ss_cold.
+   * - kick
+     - hv PMOS of 4 um by 0.5 um from the main copy's drain into FAST, gate at
+       ISENSE. ISENSE sits 0.26 V below VIN in regulation and in the settled
+       limit. It falls by a volt or more only while the pass current rises
+       faster than the supply device's gate, slewed by its 0.5 uA sink, can
+       follow, and then the kick charges FAST within a few nanoseconds.
+   * - VREF filter
+     - 1 Mohm of rhigh and 1 pF between VREF and the pair's gate (VREF_FAST).
+
+The short_circuit bench measures the threshold. After its transient it holds
+VOUT at 0 V, drives VG from outside through 1 ohm, sweeps it, and reads the
+output current where FAST passes 0.6 V. fast_threshold_ratio is that current
+over the settled limit of the same run, so both come from one mismatch
+sample.
+
 Planted faults
 --------------
 
@@ -465,6 +519,11 @@ a copy of the project, listed as a [[fault]] with the row that must fail.
    * - ilim_rs_digits_swapped
      - the limit resistor's length typed with two digits swapped
      - short_circuit
+   * - ilim_kick_gate_on_source
+     - the fast path's kick device drawn with its gate on its own source, the
+       copy's drain, as the copies beside it, so it never conducts and the
+       peak returns to about 1 A
+     - hard_short_peak
    * - bias_filter_to_vin
      - IB_DRV's gate filter capacitor returned to VIN instead of VSS, which
        moves the model's alpha_vg from 0.028 to 20 at tt, 20 mA
@@ -693,6 +752,57 @@ Operating points through the transient fallback (DR-18)
    runs of ``signoff run signoff/weldo.toml`` fell back or failed gmin
    stepping. The outcome moved with small changes of the nodesets before
    the bias change, so a new fallback note must be taken as a fault.
+
+Fast path tied to VREF
+   The first fast path had its pair's gate on VREF itself. The pair's tail
+   follows the load, so the tail node swung with every change of the pass
+   current and coupled into VREF, whose source is 1 kohm, through about
+   70 fF. VREF drives the amplifier, and with VOUT held by COUT the amplifier
+   has a gain of about 250 from VREF to VG near 7 MHz, so the loop through
+   the pass device, the sense copy and the tail oscillated in regulation, with
+   the VIN current swinging from 0 to 64 mA at tt and 20 mA. The pair's gate
+   now sees VREF through 1 Mohm and 1 pF. With the pair's wells at their
+   source this coupling still moved the VREF pin current by tens of nA during
+   start-up, which delayed bias_settle_us at ss_cold from 10.5 to 15.8 us.
+   The wells are now at VIN, which gives 11.0 us.
+
+Fast path oscillated in a short
+   The first cut drove the pull-down straight from a 5-transistor comparator
+   with a 1:40 tail, 60 kohm and 1 pF at FAST. Its loop gain through VG, the
+   pass device's 0.3 S and the 1:1200 copy reached about 600 MHz, and in a
+   hard short the VIN current swung between 5 and 100 mA for the whole run.
+   The pair's transconductance was cut to about 10 uS, FAST's zero placed
+   near 2.7 MHz with 30 kohm and 1.9 pF, and the pull-down degenerated.
+
+Degenerated pair, too slow and offset
+   100 kohm of degeneration in each side of the pair cut its gm but also
+   limited the tail current in a short to about 16 uA, and the peak stayed
+   at 955 mA at tt. A diode across the degeneration and then the kick
+   brought it to 72 mA. With 20 samples the ratio then spread from 0.99 to
+   1.17 at 3 sigma, because degeneration multiplies the mirror's mismatch
+   when referred to the input. The pair is now undegenerated, and its gm of
+   about 10 uS comes from the small tail instead (sigma 0.010).
+
+Kick leaked when hot
+   With its source at VIN the kick conducted tens of nA at 105 C with ISENSE
+   0.26 V below VIN, which pulled the fast threshold down to 1.073 times the
+   limit at ff_hot (RS_FAST 10 mV below VREF at the trip). The kick's source
+   moved to the main copy's drain, which sits where ISENSE does.
+
+FAST wound up at light load
+   With a tail made only of the sense copy, FAST kept its charge once the
+   kick had set it and the current had fallen. At ff_hot with no load the
+   gate was held at 0.39 V for about a microsecond, and the return overshot
+   above 60 mA (0.54 us of excess). A 50 nA leak from the bias, or a reset
+   from the flag comparator, moved the threshold by up to 4 %. One fixed bias
+   unit in the tail discharges FAST whenever the current is below the
+   threshold and leaves the balance point where it was. A separate pull-down
+   for the kick, with no memory, let the peak rise to 220 to 320 mA and was
+   dropped.
+
+Hard short closing in 1 ns
+   The 10 mohm short ramped over 1 ns stopped one run with "timestep too
+   small" at the closing. The hard_short bench closes it over 10 ns.
 
 Offset of the drawn amplifier
    With the first-cut sizes the extracted amplifier's input offset reached
