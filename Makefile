@@ -20,7 +20,7 @@ build/weldo_seq_cosim.vvp: rtl/weldo_seq_cosim.sv rtl/weldo_seq.sv
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds
+layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds
 
 # magic leaves out the resistors' marker layers, which resistor_marks.py adds
 build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
@@ -38,11 +38,18 @@ build/layout/weldo_divider.gds: layout/weldo_divider.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > weldo_divider.log 2>&1 || (tail -20 weldo_divider.log; exit 1)
 	@test -s $@
 
+build/layout/weldo_pass.gds: layout/weldo_pass.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > weldo_pass.log 2>&1 || (tail -20 weldo_pass.log; exit 1)
+	@test -s $@
+
 # pictures of the drawn cells for the datasheet, committed under doc/plots
 layout_plots: layout
 	@mkdir -p doc/plots
 	$(PYTHON) layout/render.py build/layout/weldo_ea.gds doc/plots/weldo_ea_layout.png
 	$(PYTHON) layout/render.py build/layout/weldo_divider.gds doc/plots/weldo_divider_layout.png
+	$(PYTHON) layout/render.py build/layout/weldo_pass.gds doc/plots/weldo_pass_layout.png
 
 # the datasheet's transient plots at tt, committed under doc/plots; too long for CI
 plots: all

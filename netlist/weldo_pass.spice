@@ -28,8 +28,4 @@ XMCL1 VG VG C1 VSS sg13_hv_nmos w=40u l=0.6u ng=2
 XMCL2 C1 C1 C2 VSS sg13_hv_nmos w=40u l=0.6u ng=2
 XMCL3 C2 C2 VOUT VSS sg13_hv_nmos w=40u l=0.6u ng=2
 
-* wire loads
-XCW1 C1 VSS cparasitic c=5f
-XCW2 C2 VSS cparasitic c=5f
-
 .ends weldo_pass
