@@ -38,9 +38,9 @@ its limit, its worst figure, the corner where it falls and whether it comes
 from the model, the transistors or the routed sequencer. Its figures come
 from the whole run `signoff run signoff/weldo.toml` that `.ci/run` makes in a
 fresh clone with an empty HOME, which ends in SIGNOFF PASS with every row
-met. weldo_ea and weldo_divider are drawn, and every bench simulates their
-extraction (capacitance only). The other blocks are schematics with
-estimated wire loads.
+met. weldo_ea, weldo_divider and weldo_pass are drawn, and every bench
+simulates their extraction (capacitance only). The other blocks are
+schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -59,11 +59,12 @@ estimated wire loads.
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
 
 Both stretch rows are met (±15 mV and 60 dB). The drawn blocks' own
-configurations end in SIGNOFF PASS: ea_offset 2.97 mV (±3.3 mV) and
-divider_ratio −0.162 % (±0.17 %). Output noise from 10 Hz to 100 kHz is 71
-to 88 µV rms (model bench, from .noise), set by stage 1's input pair and
-mirror, above the 50 µV aim of the design review. Anything still open is
-listed, with its reason, in `signoff/pending`, which CI prints.
+configurations end in SIGNOFF PASS: ea_offset 2.97 mV (±3.3 mV),
+divider_ratio −0.162 % (±0.17 %) and pass_ratio_error_pct −3.80 % (±8 %).
+Output noise from 10 Hz to 100 kHz is 71 to 88 µV rms (model bench, from
+.noise), set by stage 1's input pair and mirror, above the 50 µV aim of the
+design review. Anything still open is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -98,9 +99,9 @@ make function    # the main job: the whole circuit with a toggling load at the t
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA, tt, with its five largest sources; not run in CI
-make layout      # weldo_ea and weldo_divider drawn by Magic into build/layout/
+make layout      # weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/
 make flow        # weldo_seq through OpenROAD into build/flow/, with its route and slack figures
-make layout_plots  # the pictures of both drawn cells in doc/plots/
+make layout_plots  # the pictures of the drawn cells in doc/plots/
 make plots       # the datasheet's plots at tt in doc/plots/ (model PSR and noise, transients); not run in CI
 make model       # the model bench at tt, with its curves in build/signoff/model/spec/model/tt/model.json
 make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
@@ -123,8 +124,8 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
 | benches/ | one ngspice deck a bench, and the shared fixture |
-| layout/ | the Magic scripts of weldo_ea and weldo_divider, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
-| signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml and weldo_divider.toml (the drawn blocks, kind analog), the locked limits and the pending list |
+| layout/ | the Magic scripts of weldo_ea, weldo_divider and weldo_pass, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
+| signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), the locked limits and the pending list |
 | model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
 | doc/ | the datasheet, design review, design notes, the plot script and the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) |
 | tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of the model, of the flow's report reader, of rules.py and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
