@@ -156,8 +156,8 @@ foreach k {0 2} {
 
 # buses, sized from SG13G2 Process Specification, section 2.15 (11 years at 105 C):
 # TopMetal1 carries 15 mA/um and TopMetal2 16 mA/um, so 12 um takes the 150 mA peak on either.
-# Each pass device feeds at most 10 mA through 25 Via3 and Via4 at 0.4 mA and 8 TopVia1 at 1.4 mA,
-# and the arrays below hold many times that.
+# A pass device's 10 mA peak needs 25 Via3 and Via4 at 0.4 mA and 8 TopVia1 at 1.4 mA, and the
+# arrays drawn hold many times that.
 proc bus_stack {x1 y1 x2 y2 layers} {
     foreach layer $layers {
         rect $layer $x1 $y1 $x2 $y2
