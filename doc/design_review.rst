@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each fault below was shown with a worked case at
 the worst corner. Later cases from a second reading of the plan are listed as
-DR-10 to DR-13, and DR-14 to DR-18 come from a review of the first cut. The last column names the bench, row or run that covers the
-fault in this project.
+DR-10 to DR-13, and DR-14 to DR-18 come from a review of the first cut. DR-19
+and DR-23 come from a review of the built specification, and DR-26 to DR-28
+from a review of the plan for the work beyond it. The last column names the
+bench, row or run that covers the fault in this project.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +194,58 @@ fault in this project.
        a whole signoff run fell back to a transient operating point or even
        failed gmin stepping.
      - the notes of the signoff run; the run logs (no "Transient op")
+   * - DR-19
+     - An external 10 mohm short of VOUT draws about 1 A from VIN for
+       1.6 us at tt, because stage 1 loses its supply, stage 2 drives VG to
+       full scale and the limit amplifier slews its 2.4 pF at 1 uA. No row
+       saw it, because short_circuit reads the settled current.
+     - high
+     - A fast path in weldo_ilim pulls VG down from the sense current. A
+       second pair compares the tap RS_FAST, at 1/1.1 of RS, with VREF, its
+       output FAST integrates the excess and drives a pull-down on VG, and a
+       kick from ISENSE charges FAST while the sense drain is pulled below
+       its cascode level. Design notes, Fast current-limit path.
+     - hard_short_peak and hard_short_excess at every corner, 0 and 20 mA,
+       0.47 and 1 uF (@@HS@@); the fault ilim_kick_gate_on_source
+   * - DR-23
+     - With 1 uF, a start-up into 60 ohm reaches 1.17 V in 41 to 51 us,
+       because the limit holds during start-up and the charge current is
+       the limit less the load. No document stated it.
+     - low
+     - The startup bench prints startup_time_us, the time from the start of
+       the ramp to 1.17 V, and takes a load resistor. The datasheet gives the
+       loaded start-up time from that run.
+     - ``signoff sim signoff/weldo.toml startup --at rload=60 --at cout=1u``
+       (@@ST@@), datasheet
+   * - DR-26
+     - Start-up charges COUT at the limit with stage 1 dead, so a rule that
+       kept the start-up path off VG while the limit acts would leave stage
+       2's input undriven and could stall start-up.
+     - medium
+     - weldo_startup keeps holding stage 2's input low while VOUT is below
+       about 0.8 V, as before. The fast path and the limit loop bound VG in
+       start-up and in a short alike. The start with EN belongs to the EN
+       work and is not built yet.
+     - startup_overshoot, startup_settles, bias_startup; hard_short rows
+   * - DR-27
+     - The fast path's threshold has a window of about 1.05 to 1.16 times
+       the settled limit. Below it the path acts on the limit's own ripple,
+       above it the path lets more than 60 mA through while the sense drain
+       reads low.
+     - medium
+     - The threshold is the tap RS_FAST of the limit's own resistor,
+       compared with VREF, so both thresholds read one copy of the sense
+       current. VREF reaches the pair through 1 Mohm and 1 pF.
+     - fast_threshold_ratio, 20 samples at every corner (@@FT@@)
+   * - DR-28
+     - A +-8 % pass-to-sense ratio row with the sense drain 0.26 V below VIN
+       is used up by the schematic alone, and a sense finger drawn inside one
+       large multi-finger device brings back the finger-count error.
+     - medium
+     - The block's row holds both drains at VIN. The pass device is drawn as
+       the schematic's 15 devices of ten fingers with the sense finger
+       between the seventh and eighth and two dummy fingers at each end of
+       the row. Magic extracts 150 single-finger devices, each with its own
+       mismatch.
+     - pass_ratio_error_pct, 20 samples at every corner (@@PR@@);
+       short_circuit_3sigma on the extracted pass device

@@ -126,6 +126,34 @@ def test_startup_figures(tmp_path):
     assert figures["bias_settle_us"] == pytest.approx(8.18, abs=0.05)
 
 
+def run_pass_ratio(tmp_path, k, error):
+    deck = (ROOT / "benches" / "pass_ratio.sp").read_text()
+    deck = deck.replace(".include netlist/weldo_pass.spice",
+                        f".include {ROOT / 'tests' / 'cases' / 'standin_pass.spice'}")
+    deck = deck.replace(" weldo_pass\n", f" weldo_pass k={k} error={error}\n")
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "pass_ratio.sp"
+    path.write_text(f"{title}\n.param vdd=3.3\n{body}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+@pytest.mark.parametrize("error, expected", [(0.05, -4.762), (-0.05, 5.263)])
+def test_pass_ratio_error(tmp_path, error, expected):
+    # 40 mA at VG = 0.5 V + sqrt(0.4) with k = 0.1 A/V2; the sense carries (1 + error)/150 of it
+    figures = run_pass_ratio(tmp_path, 0.1, error)
+    assert figures["vg_40ma_v"] == pytest.approx(0.5 + math.sqrt(0.4), abs=2e-3)
+    assert figures["ratio_error_pct"] == pytest.approx(expected, abs=0.01)
+
+
+def test_pass_ratio_dead_device_gives_nothing(tmp_path):
+    # 0.1 mA/V2 never reaches 40 mA below 2.7 V
+    figures = run_pass_ratio(tmp_path, 1e-4, 0.0)
+    assert "ipass_max_ma" in figures and "ratio_error_pct" not in figures
+
+
 def test_startup_time(tmp_path):
     # VOUT = 1.2 V + 0.4*(VIN - 3.3 V) passes 1.17 V as the 10 us ramp passes 3.225 V
     figures = run_bench(tmp_path, "startup", line=0.4, rout=1e-3)
