@@ -12,15 +12,17 @@ vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
 bshort vout sn i=v(vout,sn)*100*v(ctl)
 vshort sn 0 0
 
-* for the fast path's threshold, VOUT held at 0 V and VG driven through 1 ohm once the transient is done
-bhold vout sn i=v(vout,sn)*100*v(hold)
-vhold hold 0 0
+* for the fast path's threshold, VOUT held at 0.1 V through 10 mohm and VG driven through 1 ohm once
+* the transient is done. With VOUT at 0 V the unpowered first stage sent one sample's first point
+* to the transient fallback, and 0.1 V moves the threshold by about 0.1 %.
+rhold vout hold 1e12
+vhold hold 0 0.1
 rforce force xdut.xcore.vg 1e12
 vforce force 0 0.9
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
-save v(vout) v(vref) i(vref) i(vshort) v(xdut.xcore.xilim.fast)
+save v(vout) v(vref) i(vref) i(vshort) i(vhold) v(xdut.xcore.xilim.fast)
 tran 20n 60u
 meas tran vstart find v(vout) at=4u
 meas tran vref0 find v(vref) at=4u
@@ -41,10 +43,10 @@ set settled = "$&imean"
 
 * fast path threshold, where FAST rises through 0.6 V as VG is stepped up
 alter @iload[pwl] = [ 0 0 1 0 ]
-alter vhold dc=1
+alter rhold 10m
 alter rforce 1
-dc vforce 0.8 1.3 1m
-meas dc itrip find i(vshort) when v(xdut.xcore.xilim.fast)=0.6 rise=1
+dc vforce 0.8 1.4 1m
+meas dc itrip find i(vhold) when v(xdut.xcore.xilim.fast)=0.6 rise=1
 if $guard
   let ratio = itrip/$settled
   echo "fast_threshold_ratio = $&ratio"

@@ -176,7 +176,7 @@ def run_short(tmp_path, bench, **params):
 
 @pytest.mark.parametrize("ifast, ratio", [(44e-3, 1.1), (38e-3, 0.95)])
 def test_fast_threshold_over_the_settled_limit(tmp_path, ifast, ratio):
-    # FAST rises where 40 mA and 0.1 A/V times VG above 1 V pass ifast, read against the settled 40 mA
+    # FAST rises where the output current passes ifast as VG is swept, read against the settled 40 mA
     figures = run_short(tmp_path, "short_circuit", ifast=ifast)
     assert figures["ishort_ma"] == pytest.approx(40.0, abs=0.05)
     assert figures["fast_threshold_ratio"] == pytest.approx(ratio, abs=2e-3)

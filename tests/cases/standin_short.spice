@@ -29,9 +29,9 @@ RG VG REST 1meg
 VG REST VSS 1
 B2 VIN VSS I=surge*(time > tclose ? 1 : 0)*(time < tclose + width ? 1 : 0)
 I1 VREF VSS {iref}
-XILIM VIN VSS VOUT VG limit ilim={ilim} ifast={ifast} gforce={gforce}
+XILIM VIN VSS VOUT VG VREF limit ilim={ilim} ifast={ifast} gforce={gforce}
 .ends core
 
-.subckt limit VIN VSS VOUT VG ilim=40m ifast=44m gforce=0.1
-B1 FAST VSS V=0.6 + 0.6*tanh((ilim + gforce*(V(VG) - 1) - ifast)/1u)
+.subckt limit VIN VSS VOUT VG VREF ilim=40m ifast=44m gforce=0.1
+B1 FAST VSS V=0.6 + 0.6*tanh((ilim*tanh(10*(3*V(VREF) - V(VOUT))/ilim) + gforce*(V(VG) - 1) - ifast)/1u)
 .ends limit
