@@ -72,7 +72,7 @@ flow:
 
 # the project's own tests
 test: rtl
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # the main job: the whole circuit with a toggling load at the typical corner
 function: all

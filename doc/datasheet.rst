@@ -10,7 +10,7 @@ weldo is a linear regulator for the core supply of a microcontroller. It runs
 from 3.0 to 3.6 V at VIN and holds VOUT at three times the 0.40 V reference at
 VREF, within ±30 mV of 1.20 V before trim, over line, load from 0 to 20 mA,
 −40 to 105 °C and mismatch. It is stable with an external ceramic capacitor
-of 0.47 to 1 µF and draws 91 µA with the test block off.
+of 0.47 to 1 µF and draws 92 µA with the test block off.
 
 The pass device is an hv NMOS source follower, so VOUT is a low-impedance
 node at every frequency and the output capacitor sets the loop's dominant
@@ -73,10 +73,10 @@ Block diagram
      - VIN
      - load
    * - weldo_ilim
-     - sense cascode, limit amplifier against VREF, IBUF share of the sense
-       current, ILIM_HV flag
+     - sense cascode, limit amplifier against VREF, fast path on VG above
+       1.1 times the limit, IBUF share of the sense current, ILIM_HV flag
      - VIN
-     - 5 µA
+     - 5.5 µA
    * - weldo_startup
      - holds stage 2's input low while VOUT is below about 0.8 V
      - VIN
@@ -350,10 +350,10 @@ Electrical characteristics
 Every figure below was made by ``signoff run signoff/weldo.toml`` inside
 ``.ci/run``, in a fresh clone of the project with an empty HOME, and is the
 worst over the corners that the row runs at. "Extracted core" means that
-weldo_ea and weldo_divider are simulated from their drawn layout, extracted
-with capacitance, and the other blocks from their schematics with estimated
-wire loads (signoff's own table calls this "on the schematic", because six
-blocks have no layout). "Model" means model/weldo.py fed by block runs of
+weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
+extracted with capacitance, and the other blocks from their schematics with
+estimated wire loads (signoff's own table calls this "on the schematic",
+because five blocks have no layout). "Model" means model/weldo.py fed by block runs of
 the extracted core at the same corner. Noise figures come from ``.noise``.
 
 .. list-table::
@@ -369,19 +369,19 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - VOUT − 1.20 V, mean + 3σ of 20 samples, VIN 3.0 and 3.6 V, 0 and
        20 mA, −40, 27 and 105 °C
      - ≤ 30 mV
-     - 13.18 mV
+     - 12.82 mV
      - ss_cold, −40 °C
      - extracted core
    * - output_error_low
      - as above, mean − 3σ
      - ≥ −30 mV
-     - −12.32 mV
+     - −11.30 mV
      - ff_hot, 105 °C
      - extracted core
    * - output_error_high_stretch, output_error_low_stretch
      - as above
      - ±15 mV (stretch)
-     - 13.18, −12.32 mV
+     - 12.82, −11.30 mV
      - ss_cold, ff_hot
      - extracted core
    * - load_regulation
@@ -393,19 +393,19 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - psr_1ma
      - 100 kHz, 1 mA, 1 µF
      - ≥ 45 dB
-     - 69.26 dB
+     - 68.12 dB
      - ff_hot
      - extracted core
    * - psr_20ma
      - 100 kHz, 20 mA, 1 µF
      - ≥ 45 dB
-     - 62.91 dB
+     - 62.32 dB
      - ss_cold
      - extracted core
    * - psr_1ma_stretch, psr_20ma_stretch
      - as above
      - ≥ 60 dB (stretch)
-     - 69.26, 62.91 dB
+     - 68.12, 62.32 dB
      - ff_hot, ss_cold
      - extracted core
    * - undershoot
@@ -417,19 +417,19 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - short_circuit
      - VOUT shorted outside the IP
      - 30 to 60 mA
-     - 36.76 to 43.97 mA
+     - 36.52 to 43.18 mA
      - ss_cold, ff_hot
      - extracted core
    * - short_circuit_3sigma
      - as above, mean ± 3σ of 20 samples
      - 30 to 60 mA
-     - 34.51 to 46.11 mA
+     - 34.12 to 45.82 mA
      - ss_cold, ff_hot
      - extracted core
    * - ilim_stable
      - peak-to-peak short-circuit current over its mean, settled
      - ≤ 10 %
-     - 0.00004 %
+     - 0.00003 %
      - ss_cold
      - extracted core
    * - status_accepts_1v20
@@ -448,13 +448,13 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - quiescent
      - VIN current 2 ms after the ramp, no load, test block off
      - ≤ 120 µA
-     - 91.3 µA
+     - 91.9 µA
      - tt
      - extracted core
    * - phase_margin
      - loop opened at the divider, 0.47 and 1 µF, 0, 1, 5 and 20 mA
      - ≥ 45°
-     - 71.4°
+     - 70.8°
      - tt, 0.47 µF, 20 mA
      - extracted core
    * - startup_overshoot
@@ -472,14 +472,14 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - bias_startup
      - bias current within 10 % of its final value
      - ≤ 20 µs
-     - 12.6 µs
+     - 14.0 µs
      - ss_cold
      - extracted core
    * - function_typical
      - largest VOUT deviation, load toggling 2 to 18 mA at 1 MHz, ripple
        on VIN
      - ≤ 30 mV
-     - 1.42 mV
+     - 1.43 mV
      - tt
      - extracted core
    * - function
@@ -492,9 +492,29 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - model PSR at 100 kHz against the transistors, larger difference at
        1 and 20 mA
      - ≤ 3 dB
-     - 0.080 dB
+     - 0.082 dB
      - ff_hot
      - model and extracted core
+   * - hard_short_peak
+     - highest VIN current, averaged over 50 ns, after a 10 mΩ short of
+       VOUT outside the IP, 0 and 20 mA, 0.47 and 1 µF
+     - ≤ 150 mA
+     - 108.1 mA
+     - ss_cold, 0.47 µF, 20 mA
+     - extracted core
+   * - hard_short_excess
+     - time that average stays above 60 mA
+     - ≤ 0.5 µs
+     - 0.339 µs
+     - ss_cold, 0.47 µF, 20 mA
+     - extracted core
+   * - fast_threshold_ratio
+     - fast path's threshold over the settled limit of the same sample,
+       mean ± 3σ of 20 samples
+     - 1.05 to 1.16
+     - 1.069 to 1.144
+     - ss_cold, ff_hot
+     - extracted core
    * - logic_bench
      - failed checks of the sequencer's self-checking testbench
      - 0
@@ -527,7 +547,8 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - OpenROAD
 
 The drawn blocks are judged alone by their own configurations in the same
-run, after extraction, with 20 mismatch samples at tt.
+run, after extraction, with 20 mismatch samples (weldo_ea and weldo_divider
+at tt, weldo_pass at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -544,6 +565,64 @@ run, after extraction, with 20 mismatch samples at tt.
      - divider_ratio, ratio error, mean ± 3σ
      - ±0.17 %
      - −0.162 %
+   * - signoff/weldo_pass.toml
+     - pass_ratio_error_pct, 100·(I_pass/(150·I_sense) − 1) at 40 mA with
+       VOUT at 0 V and both drains at VIN, mean ± 3σ
+     - ±8 %
+     - −3.80 % (ss_cold)
+
+Start-up and hard short
+-----------------------
+
+With a load the charge current left for COUT is the limit less the load, so
+a start-up into 60 Ω (20 mA) with 1 µF reaches 1.17 V 48.8 µs after the
+start of the 10 µs VIN ramp at tt, 54.9 µs at ss_cold and 43.0 µs at ff_hot
+(``signoff sim signoff/weldo.toml startup --at rload=60 --at cout=1u``).
+
+In a 10 mΩ short of VOUT the self-powered first stage loses its supply, and
+stage 2 drives VG towards full scale. The fast path in weldo_ilim pulls VG
+down as soon as the sense current passes 1.1 times the limit, and the limit
+loop takes over within a few microseconds. The table gives the hard_short
+bench's figures and the fast path's threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - short_supply_peak_ma, 20 mA
+     - 89.4 mA
+     - 108.1 mA
+     - 77.9 mA
+     - ≤ 150 mA
+   * - short_supply_peak_ma, no load
+     - 50.9 mA
+     - 47.1 mA
+     - 58.1 mA
+     - ≤ 150 mA
+   * - short_excess_us, 20 mA
+     - 0.249 µs
+     - 0.339 µs
+     - 0.194 µs
+     - ≤ 0.5 µs
+   * - short_excess_us, no load
+     - 0
+     - 0
+     - 0
+     - ≤ 0.5 µs
+   * - fast_threshold_ratio, mean ± 3σ
+     - 1.070 to 1.142
+     - 1.069 to 1.140
+     - 1.072 to 1.144
+     - 1.05 to 1.16
+
+The hard-short figures are the worse of 0.47 and 1 µF from the whole run
+``signoff run signoff/weldo.toml`` at commit 41f54c7, with weldo_ea,
+weldo_divider and weldo_pass extracted. Before the fast path the same short
+drew 1063 mA and stayed above 60 mA for 1.72 µs at tt.
 
 Characteristics without a limit
 -------------------------------
@@ -597,8 +676,10 @@ of stage 1's input pair and mirror.
 Typical characteristics
 -----------------------
 
-The plots are made by ``make plots`` (doc/datasheet_plots.py) at tt with
-weldo_ea and weldo_divider extracted.
+The plots are made by ``make plots`` (doc/datasheet_plots.py) at tt. The
+committed pictures come from a run with weldo_ea and weldo_divider extracted,
+made before the fast current-limit path and the drawn pass device, and were
+not made again since.
 
 .. figure:: plots/psr.png
 
@@ -657,12 +738,24 @@ on 3,270 µm² in a 133.5 µm square.
 Layout
 ------
 
-weldo_ea and weldo_divider are drawn by Magic Tcl scripts with the kit's
-device generators (``make layout``) and pass DRC and LVS in their own
-configurations. The input pair is a common-centroid quad with dummies, the
-mirror is interdigitated, and the divider's five units are interdigitated
+weldo_ea, weldo_divider and weldo_pass are drawn by Magic Tcl scripts with
+the kit's device generators (``make layout``) and pass DRC and LVS in their
+own configurations. The input pair is a common-centroid quad with dummies,
+the mirror is interdigitated, and the divider's five units are interdigitated
 with dummies at both ends. Every N+ area outside an n-well lies within
-2.94 µm of a substrate tie.
+10.9 µm of a substrate tie (2.94 µm in weldo_ea, 10.9 µm in weldo_pass).
+
+weldo_pass is one row of the 15 pass devices of ten 20 µm fingers, with the
+sense finger between the seventh and the eighth, two dummy fingers at each
+end and the three clamp devices beside. Substrate tie rows run above and
+below the row. Magic extracts each finger as a device of its own, so the
+whole-circuit benches simulate 150 pass fingers, each with its own mismatch.
+The drain and source strips carry Metal2 and Metal3, and the VIN and VOUT
+buses are 12 µm wide from Metal3 up and leave on TopMetal2 and TopMetal1.
+They are sized for the 150 mA peak of a hard short with the current
+densities of the SG13G2 Process Specification (section 2.15, maximum current
+densities at 105 °C): 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1
+and 16 mA/µm on TopMetal2.
 
 .. list-table::
    :header-rows: 1
@@ -673,6 +766,8 @@ with dummies at both ends. Every N+ area outside an n-well lies within
      - 53,164 µm²
    * - weldo_divider
      - 6,714 µm²
+   * - weldo_pass
+     - 8,560 µm² (176 µm by 48.6 µm)
 
 .. figure:: plots/weldo_ea_layout.png
 
@@ -681,3 +776,7 @@ with dummies at both ends. Every N+ area outside an n-well lies within
 .. figure:: plots/weldo_divider_layout.png
 
    weldo_divider.
+
+.. figure:: plots/weldo_pass_layout.png
+
+   weldo_pass.

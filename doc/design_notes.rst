@@ -804,6 +804,38 @@ Hard short closing in 1 ns
    The 10 mohm short ramped over 1 ns stopped one run with "timestep too
    small" at the closing. The hard_short bench closes it over 10 ns.
 
+Fast threshold sweep through the transient fallback
+   The first threshold sweep held VOUT at 0 V. With the first stage
+   unpowered, the sweep's first point of one sample at ss_cold failed gmin
+   and source stepping and took ngspice's transient fallback. With VOUT held
+   at 0.1 V every one of the 63 runs converges directly, and that sample's
+   ratio moved from 1.0992 to 1.1002.
+
+Via over the ISENSE gap
+   The bus routine of layout/weldo_pass.tcl painted a via wherever an upper
+   metal was listed, which would have put Via3 across the gap that lets
+   ISENSE out through the VIN Metal3 and shorted ISENSE to VIN. It now paints
+   a via only where both metals are present. The slip was found by reading
+   the script before its first run.
+
+Port labels moved onto via layers
+   Magic moved the port labels placed over via arrays onto the via layers
+   (VIN to TopVia2, VOUT to TopVia1, VSS to the tie contact, ISENSE to
+   Via2). The labels now sit on the arrays' edges, on their metal.
+
+Guard test lost its fault
+   Once weldo_pass was drawn, the guard test of the psr bench printed
+   figures with its planted fault applied, because the patch edited
+   netlist/weldo_pass.spice, which is no longer simulated. The patch now
+   ties the pass instance's gate to VSS in weldo_core.
+
+Whole-circuit runs slower with the drawn pass device
+   Magic extracts the 15 pass devices as 150 single-finger devices, and
+   every whole-circuit bench became 2 to 2.5 times slower. The status run at
+   ff_hot went from 125 s to about 200 s. The project's tests now run on
+   four to eight workers (pytest-xdist), which keeps CI under 30 minutes on
+   8 cores.
+
 Offset of the drawn amplifier
    With the first-cut sizes the extracted amplifier's input offset reached
    -3.66 mV at 3 sigma (20 samples, tt) against its 3.3 mV share of the

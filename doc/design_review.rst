@@ -206,7 +206,7 @@ bench, row or run that covers the fault in this project.
        kick from ISENSE charges FAST while the sense drain is pulled below
        its cascode level. Design notes, Fast current-limit path.
      - hard_short_peak and hard_short_excess at every corner, 0 and 20 mA,
-       0.47 and 1 uF (@@HS@@); the fault ilim_kick_gate_on_source
+       0.47 and 1 uF (at most 108.1 mA and 0.339 us, ss_cold, 20 mA); the fault ilim_kick_gate_on_source
    * - DR-23
      - With 1 uF, a start-up into 60 ohm reaches 1.17 V in 41 to 51 us,
        because the limit holds during start-up and the charge current is
@@ -216,7 +216,7 @@ bench, row or run that covers the fault in this project.
        the ramp to 1.17 V, and takes a load resistor. The datasheet gives the
        loaded start-up time from that run.
      - ``signoff sim signoff/weldo.toml startup --at rload=60 --at cout=1u``
-       (@@ST@@), datasheet
+       (43.0 to 54.9 us with 1 uF), datasheet
    * - DR-26
      - Start-up charges COUT at the limit with stage 1 dead, so a rule that
        kept the start-up path off VG while the limit acts would leave stage
@@ -236,7 +236,7 @@ bench, row or run that covers the fault in this project.
      - The threshold is the tap RS_FAST of the limit's own resistor,
        compared with VREF, so both thresholds read one copy of the sense
        current. VREF reaches the pair through 1 Mohm and 1 pF.
-     - fast_threshold_ratio, 20 samples at every corner (@@FT@@)
+     - fast_threshold_ratio, 20 samples at every corner (1.069 to 1.144 at 3 sigma)
    * - DR-28
      - A +-8 % pass-to-sense ratio row with the sense drain 0.26 V below VIN
        is used up by the schematic alone, and a sense finger drawn inside one
@@ -247,5 +247,5 @@ bench, row or run that covers the fault in this project.
        between the seventh and eighth and two dummy fingers at each end of
        the row. Magic extracts 150 single-finger devices, each with its own
        mismatch.
-     - pass_ratio_error_pct, 20 samples at every corner (@@PR@@);
+     - pass_ratio_error_pct, 20 samples at every corner (-3.80 % at 3 sigma, ss_cold);
        short_circuit_3sigma on the extracted pass device

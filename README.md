@@ -11,7 +11,10 @@ regulated output and compares VOUT/3 with the 0.40 V bench reference at VREF.
 An sg13_hv cascode second stage from VIN drives N2, which is referred to VSS,
 and an hv PMOS follower buffers N2 onto the pass gate VG. Every path from VIN
 into N2 and VG is a current source, so input ripple does not reach the gate.
-The output capacitor sets the dominant pole. A test block (dummy load in 5 mA
+The output capacitor sets the dominant pole. The current limit holds a
+settled short near 40 mA, and a fast path pulls VG down within nanoseconds
+when the sense current passes 1.1 times the limit, so a hard short of VOUT
+draws at most about 110 mA from VIN while the limit loop takes over. A test block (dummy load in 5 mA
 steps, a short switch and a window comparator) lets a tester accept or reject
 the part without a load board, under the control of a SystemVerilog
 sequencer.
@@ -44,17 +47,19 @@ schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 13.18, −12.32 mV | ss_cold −40 °C, ff_hot 105 °C |
+| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 12.82, −11.30 mV | ss_cold −40 °C, ff_hot 105 °C |
 | load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 2.89 mV | ss_cold |
-| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 69.26, 62.91 dB | ff_hot, ss_cold |
+| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 68.12, 62.32 dB | ff_hot, ss_cold |
 | undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 3.96 mV | ss_cold |
-| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.51 to 46.11 mA | ss_cold, ff_hot |
+| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.12 to 45.82 mA | ss_cold, ff_hot |
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
-| quiescent (test block off) | ≤ 120 µA | 91.3 µA | tt |
-| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 71.4° | tt, 0.47 µF, 20 mA |
-| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.203 V, 3.12 mV, 12.6 µs | ss_cold |
-| function_typical, function | ≤ 30 mV | 1.42 mV (tt), 4.07 mV | ff_hot |
-| model_psr_agreement | ≤ 3 dB | 0.080 dB | ff_hot |
+| quiescent (test block off) | ≤ 120 µA | 91.9 µA | tt |
+| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 70.8° | tt, 0.47 µF, 20 mA |
+| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.203 V, 3.12 mV, 14.0 µs | ss_cold |
+| function_typical, function | ≤ 30 mV | 1.43 mV (tt), 4.07 mV | ff_hot |
+| model_psr_agreement | ≤ 3 dB | 0.082 dB | ff_hot |
+| hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 108.1 mA, 0.339 µs | ss_cold, 20 mA |
+| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.069 to 1.144 | ss_cold, ff_hot |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
 
@@ -73,17 +78,19 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 721 s on 8 cores in a fresh clone with an empty HOME, of which
-the whole-circuit configuration's spec check took 454 s and the project's
-140 tests 226 s. An earlier run of the same benches without the model and the
-flow used about 45 CPU minutes (`time signoff run signoff/weldo.toml`); the
-flow bench adds about 90 s on two threads and the model bench about 15 s a
-corner, so a 2-core machine needs roughly 30 minutes. The slowest bench is
-status, whose runs take about 2 minutes each (125 s at ff_hot,
-`time signoff sim signoff/weldo.toml status --corner ff_hot --at vout_target=1.2 --samples 0 -j 1`),
+`.ci/run` took @@CI@@ s on 8 cores in a fresh clone with an empty HOME, of
+which the whole-circuit configuration's spec check took @@SPEC@@ s, its
+planted faults @@FAULTS@@ s and the project's 151 tests @@TESTS@@ s on
+`pytest -n auto`. The whole-circuit run uses about 100 CPU minutes
+(`time signoff run signoff/weldo.toml`: 97 CPU minutes and 14 minutes of
+wall time on 8 cores), so a 2-core machine needs roughly an hour. Since
+weldo_pass is drawn, every whole-circuit bench simulates its 150 extracted
+fingers, which made those runs 2 to 2.5 times slower. The slowest bench is
+status, whose runs take about @@STATUS@@ s each at ff_hot
+(`time signoff sim signoff/weldo.toml status --corner ff_hot --at vout_target=1.2 --samples 0 -j 1`),
 because the sequencer runs through d_cosim for 360 µs of transient. Most of
-the tests' time goes to the status stand-in and the guard tests that run
-signoff.
+the tests' time goes to the guard tests that run the whole circuit with the
+pass device held off, and to the status stand-in.
 
 ## Set-up and use
 
@@ -91,7 +98,8 @@ The machine needs ngspice 45 with XSPICE and its Icarus link (ivlng), Icarus
 Verilog, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts
 under `$FLOW_HOME` with its OpenROAD, Yosys and KLayout, and `signoff`. `.ci/run`
 installs the Debian packages that the project adds (make, patch, git,
-python3-pytest, python3-numpy, and klayout for its Python module) and fails if
+python3-pytest, python3-pytest-xdist, python3-numpy, python3-matplotlib,
+and klayout for its Python module) and fails if
 one of the tools above is missing.
 
 ```
