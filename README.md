@@ -78,16 +78,16 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took @@CI@@ s on 8 cores in a fresh clone with an empty HOME, of
-which the whole-circuit configuration's spec check took @@SPEC@@ s, its
-planted faults @@FAULTS@@ s and the project's 151 tests @@TESTS@@ s on
+`.ci/run` took 1190 s on 8 cores in a fresh clone with an empty HOME, of
+which the whole-circuit configuration's spec check took 885 s, its
+planted faults 137 s and the project's 151 tests 119 s on
 `pytest -n auto`. The whole-circuit run uses about 100 CPU minutes
 (`time signoff run signoff/weldo.toml`: 97 CPU minutes and 14 minutes of
 wall time on 8 cores), so a 2-core machine needs roughly an hour. Since
 weldo_pass is drawn, every whole-circuit bench simulates its 150 extracted
 fingers, which made those runs 2 to 2.5 times slower. The slowest bench is
-status, whose runs take about @@STATUS@@ s each at ff_hot
-(`time signoff sim signoff/weldo.toml status --corner ff_hot --at vout_target=1.2 --samples 0 -j 1`),
+status, whose nine runs took 236 to 270 s each inside that CI run (from
+each run folder's deck and log times under build/signoff/weldo/spec/status),
 because the sequencer runs through d_cosim for 360 µs of transient. Most of
 the tests' time goes to the guard tests that run the whole circuit with the
 pass device held off, and to the status stand-in.
