@@ -15,7 +15,7 @@ vshort sn 0 0
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.0 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
-save v(vout) v(vref) i(vref) i(vsup) i(vshort) v(xdut.xcore.vg) v(xdut.xcore.n2) v(xdut.xcore.hold) v(xdut.xcore.isense) v(xdut.xcore.xilim.limit_out) v(xdut.xcore.xilim.rs_tap) v(xdut.xcore.xilim.mirror_gate)
+save v(vout) v(vref) i(vref) i(vsup)
 tran 1n 15u 0 5n
 meas tran vstart find v(vout) at=2.9u
 meas tran vref0 find v(vref) at=2.9u

@@ -30,15 +30,15 @@ meas tran iref0 find i(vref) at=4u
 meas tran imean avg i(vshort) from=40u to=60u
 meas tran ipp pp i(vshort) from=40u to=60u
 echo "vout_start_v = $&vstart"
-if (abs(vstart - 3*vref0) lt 0.03) and (-iref0 gt 50n)
+let guard = (abs(vstart - 3*vref0) lt 0.03) and (-iref0 gt 50n)
+set guard = "$&guard"
+if $guard
   let ishort = imean*1000
   let ripple = 100*ipp/imean
   echo "ishort_ma = $&ishort"
   echo "ripple_pct = $&ripple"
 end
 
-let guard = (abs(vstart - 3*vref0) lt 0.03) and (-iref0 gt 50n)
-set guard = "$&guard"
 set settled = "$&imean"
 
 * fast path threshold, where FAST rises through 0.6 V as VG is stepped up

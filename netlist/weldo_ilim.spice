@@ -98,7 +98,6 @@ XCZ FAST_Z VSS cap_cmim w=36u l=36u
 XMFASTPULL VG FAST FAST_PULL VSS sg13_hv_nmos w=40u l=0.45u ng=4
 XRFASTPULL FAST_PULL VSS VSS rppd w=1u l=4u b=0
 
-
 * wire loads
 XCW1 BIAS_N VSS cparasitic c=3f
 XCW2 MIRROR_GATE VSS cparasitic c=20f

@@ -12,13 +12,13 @@ from conftest import ROOT
 FIGURE = re.compile(r"^([a-z_0-9]+) += +(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
 
 
-def run_standin(tmp_path, bench, standin, instance, params, edit=None, timeout=120):
+def run_standin(tmp_path, bench, standin, instance, params, edit=None, timeout=120, netlist="weldo.spice"):
     """Runs a bench's deck with a stand-in in place of the circuit, with the instance's parameters."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace(".include benches/board.spice\n", (ROOT / "benches" / "board.spice").read_text())
     deck = deck.replace(".include benches/fixture.spice",
                         f".include {ROOT / 'benches' / 'fixture.spice'}")
-    deck = deck.replace(".include netlist/weldo.spice",
+    deck = deck.replace(f".include netlist/{netlist}",
                         f".include {ROOT / 'tests' / 'cases' / standin}")
     deck = deck.replace(f" {instance}\n", f" {instance} {params}\n")
     if edit:
@@ -127,17 +127,8 @@ def test_startup_figures(tmp_path):
 
 
 def run_pass_ratio(tmp_path, k, error):
-    deck = (ROOT / "benches" / "pass_ratio.sp").read_text()
-    deck = deck.replace(".include netlist/weldo_pass.spice",
-                        f".include {ROOT / 'tests' / 'cases' / 'standin_pass.spice'}")
-    deck = deck.replace(" weldo_pass\n", f" weldo_pass k={k} error={error}\n")
-    title, body = deck.split("\n", 1)
-    path = tmp_path / "pass_ratio.sp"
-    path.write_text(f"{title}\n.param vdd=3.3\n{body}")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return run_standin(tmp_path, "pass_ratio", "standin_pass.spice", "weldo_pass",
+                       f"k={k} error={error}", netlist="weldo_pass.spice")
 
 
 @pytest.mark.parametrize("error, expected", [(0.05, -4.762), (-0.05, 5.263)])
