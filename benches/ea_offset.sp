@@ -1,33 +1,21 @@
 * weldo_ea input offset
+* the amplifier closed around the pass follower as in weldo_core: its bias currents come from
+* weldo_bias and IBUF from weldo_ilim, so they follow the corner as the block sees them, and
+* weldo_startup hangs on HOLD as in the part
 .include benches/fixture.spice
 vsup vsup 0 {vdd}
 rsup vsup vin 0.2
 vref vrs 0 0.4
 rref vrs vref 1k
 
-* bias currents as weldo_bias and weldo_ilim sink them at 1 mA
-ibea ib_ea 0 2u
-ibdrv ib_drv 0 2u
-ibuf ibuf 0 2.5u
-
+xbias vin 0 vref ib_ea ib_drv ib_ilim ib_win ib_start weldo_bias
 xea vin vout 0 vref vfb ib_ea ib_drv ibuf hold n2 vg weldo_ea
+xpass vin vg vout 0 isense weldo_pass
+xilim vin 0 vref isense n2 vg ib_ilim ibuf ilim_hv weldo_ilim
+xstart vin vout 0 ib_start hold weldo_startup
 
-* pass follower as in weldo_pass, without its sense device and clamp
-xp1 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp2 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp3 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp4 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp5 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp6 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp7 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp8 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp9 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp10 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp11 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp12 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp13 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp14 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
-xp15 vin vg vout 0 sg13_hv_nmos w=200u l=0.6u ng=10
+* the window's bias input, a diode-connected hv PMOS as at the window's own input
+xmwin ib_win ib_win vin vin sg13_hv_pmos w=2u l=2u ng=1
 
 * ideal divide-by-3 with the divider's 120 kohm, so that only the amplifier mismatches
 rtop vout vfb 80k
@@ -35,12 +23,15 @@ rbot vfb 0 40k
 
 xc vout 0 cpart c=1u
 iload vout 0 1m
-.nodeset v(vout)=1.2 v(vg)=2.2 v(n2)=1.4
+.nodeset v(vout)=1.2 v(vg)=2.2 v(n2)=1.4 v(hold)=0.35
++ v(xilim.limit_out)=0 v(xilim.fast)=0 v(xilim.rs_tap)=0
 .control
 op
 let verr = v(vout) - 3*v(vrs)
+let ibias = -i(vref)
 echo "vout_start_v = $&v(vout)"
-if abs(verr) lt 0.05
+* a dead bias or a stalled loop voids the run
+if (abs(verr) lt 0.05) and (v(ib_ea) lt v(vout))
   let offset = 1000*(v(vfb) - v(vref))
   echo "offset_mv = $&offset"
 end
