@@ -31,18 +31,17 @@ build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
 		|| (tail -20 weldo_ea.magic.log; exit 1)
 	$(PYTHON) layout/resistor_marks.py build/layout/weldo_ea.magic.gds $@
 
-# magic runs in build/layout, where it also leaves the EXTBlock cell it writes
-build/layout/weldo_divider.gds: layout/weldo_divider.tcl
+# magic runs in build/layout and leaves out the resistors' marker layers, which resistor_marks.py adds
+build/layout/%.magic.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > weldo_divider.log 2>&1 || (tail -20 weldo_divider.log; exit 1)
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
 	@test -s $@
 
-build/layout/weldo_pass.gds: layout/weldo_pass.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > weldo_pass.log 2>&1 || (tail -20 weldo_pass.log; exit 1)
-	@test -s $@
+.SECONDARY: build/layout/weldo_divider.magic.gds build/layout/weldo_pass.magic.gds
+
+build/layout/%.gds: build/layout/%.magic.gds layout/resistor_marks.py
+	$(PYTHON) layout/resistor_marks.py $< $@
 
 # pictures of the drawn cells for the datasheet, committed under doc/plots
 layout_plots: layout

@@ -22,15 +22,17 @@ def main(source, target):
     psd = layout.layer(*PSD)
     extblock = layout.layer(*EXTBLOCK)
     nsd = layout.layer(*NSD)
-    marked = 0
+    unmarked = []
     for cell in layout.each_cell():
         if cell.name.startswith(("rppd_", "rhigh_")):
             cell.shapes(extblock).insert(db.Region(cell.shapes(salblock)))
-            marked += 1
+        elif not cell.shapes(salblock).is_empty():
+            unmarked.append(cell.name)
         if cell.name.startswith("rhigh_"):
             cell.shapes(nsd).insert(db.Region(cell.shapes(psd)))
-    if marked == 0:
-        sys.exit(f"{source}: no rppd or rhigh cell found")
+    # a salicide block outside a generated resistor cell is a resistor this step cannot mark
+    if unmarked:
+        sys.exit(f"{source}: SalBlock outside a resistor cell in {', '.join(unmarked)}")
     layout.write(target)
 
 

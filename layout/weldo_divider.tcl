@@ -1,4 +1,5 @@
 # run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> weldo_divider.tcl
+# make adds the resistor marker layers that Magic leaves out
 
 drc off
 snap internal
@@ -13,34 +14,6 @@ proc port_label {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
-}
-
-# Magic's tech has no EXTBlock (111/0), so the rppd marker is written here as
-# a one-rectangle GDS and read back with readonly, which keeps its layer.
-proc extblock_cell {path name x1 y1 x2 y2} {
-    set dbu {}
-    foreach v [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend dbu [expr {round($v * 1000)}]
-    }
-    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    set data [binary format SccS 6 0 2 600]
-    append data [binary format Scc 28 1 2] $date
-    append data [binary format Scca8 12 2 6 extblock]
-    append data [binary format Scc 20 3 5] [binary format H* 3e4189374bc6a7f03944b82fa09b5a54]
-    append data [binary format Scc 28 5 2] $date
-    set padded [string length $name]
-    if {$padded % 2} {incr padded}
-    append data [binary format Scca$padded [expr {4 + $padded}] 6 6 $name]
-    append data [binary format Scc 4 8 0]
-    append data [binary format SccS 6 13 2 111]
-    append data [binary format SccS 6 14 2 0]
-    append data [binary format Scc 44 16 3] [binary format I10 $dbu]
-    append data [binary format Scc 4 17 0]
-    append data [binary format Scc 4 7 0]
-    append data [binary format Scc 4 4 0]
-    set file [open $path wb]
-    puts -nonewline $file $data
-    close $file
 }
 
 # resistor row, left to right: dummy, RU1, RL1, RU2, dummy
@@ -118,14 +91,6 @@ port_label VOUT metal1 [unit_x 1] 301.5
 port_label VFB metal1 [expr {([unit_x 2] + [unit_x 3]) / 2}] 301.5
 port_label VSS metal1 [expr {$rx1 + 0.3}] 150
 
-# rppd marker over the row, matching its pSD
-extblock_cell weldo_divider_extblock.gds weldo_divider_extblock -0.18 -0.18 12.10 301.04
-gds readonly true
-gds read weldo_divider_extblock.gds
-load weldo_divider
-box 0 0 0 0
-getcell weldo_divider_extblock child 0 0 parent 0 0
-
 select top cell
-gds write weldo_divider.gds
+gds write weldo_divider.magic.gds
 quit -noprompt

@@ -190,5 +190,5 @@ label_port VSS metal1 0 [expr {$tie_high - 0.02}] 4
 label_port ISENSE metal3 $sense_x [expr {$bus_high - 0.1}] 5
 
 select top cell
-gds write weldo_pass.gds
+gds write weldo_pass.magic.gds
 quit -noprompt
