@@ -23,7 +23,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds
 
 # magic leaves out the resistors' marker layers, which resistor_marks.py adds
-build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/resistor_marks.py
+build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/primitives.tcl layout/resistor_marks.py
 	@mkdir -p build/layout
 	@rm -f build/layout/weldo_ea.magic.gds
 	cd build/layout && WELDO_EA_GDS=weldo_ea.magic.gds \

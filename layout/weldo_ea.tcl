@@ -1,59 +1,46 @@
 # WELDO_EA_GDS=out.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/weldo_ea.tcl
 # Magic leaves EXTBlock and nSD off its resistors, so make layout passes the GDS through resistor_marks.py
 
+source [file join [file dirname [info script]] primitives.tcl]
+
 # device sizes as in netlist/weldo_ea.spice: total width, length, fingers
 array set size {
-    XMP1  {2 2 1}
-    XMP2  {24 2 12}
-    XMIN  {20 1 4}
-    XMM   {20 4 4}
-    XMCS  {4 0.5 2}
+    XMP1  {4 4 1}
+    XMP2  {48 4 12}
+    XMIN  {64 2 16}
+    XMM   {7.5 8 2}
+    XMCS  {2.4 2 1}
     XMCA  {4 0.45 1}
     XMD1  {2 2 1}
     XMD2  {1 1 1}
-    XMS1  {18 2 3}
-    XMS2  {9 1 3}
+    XMS1  {25 2 3}
+    XMS2  {12.5 1 3}
     XMBF  {160 0.4 16}
     XMPU1 {20 2 4}
     XMB1  {20 1 4}
     XMPU2 {20 1 4}
 }
-# resistors width and length, capacitor width and length
-set size(XRL) {0.5 237}
-set size(XRF) {0.5 368}
+
+# resistors as segments in series: width, segment length, segments; capacitor width and length
+set size(XRG) {0.5 35.985 20}
+set size(XRL) {0.5 34.75 6}
+set size(XRF) {0.5 36.8 10}
 set size(XCF) {36 36}
 
 # grid and spacings
 set track 0.6
-set devgap 4.0
-set rowgap 2.5
-set trunkpitch 0.8
-
-proc snap {v} {
-    return [expr {round($v * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {type x y orient args} {
-    set cell [magic::gencell_makecell sg13g2::$type {*}$args]
-    load weldo_ea
-    getcell $cell $orient child 0 0 parent [snap $x] [snap $y]
-}
+set devgap 3.0
+set rowgap 1.5
+set trunkpitch 0.7
+set segpitch 1.4
+set left 1.0
 
 # finger width, length and fingers of a netlist device
+# the finger width is kept on the 5 nm grid, which LVS sees as under 0.1 % of the total
 proc finger {name} {
     global size
     lassign $size($name) w l nf
-    return [list [expr {double($w) / $nf}] $l $nf]
+    return [list [snap [expr {double($w) / $nf}]] $l $nf]
 }
 
 proc alternate {a b n} {
@@ -78,7 +65,7 @@ proc mosdraw {type fw l nf strips gates body xc yc} {
     set p [expr {$l + 0.38}]
     set hw [expr {$nf * $p / 2 + 0.51}]
     set hh [expr {$fw / 2 + 0.59}]
-    place $type $xc $yc 0 w $fw l $l nf $nf guard 1 doports 0
+    device weldo_ea $type $xc $yc 0 w $fw l $l nf $nf guard 1 doports 0
     set taps {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$xc + ($k - $nf / 2.0) * $p}]
@@ -106,60 +93,126 @@ proc mosdraw {type fw l nf strips gates body xc yc} {
     return $taps
 }
 
-# poly resistor laid on its side, both ends reached from above
-proc res {type w l left right} {
-    return [list [expr {$l + 1.0}] 0.5 {} [list $left $right] [list resdraw $type $w $l $left $right]]
+# upright poly resistor segments side by side, joined at alternate ends
+# an even count brings both ends out at the top
+proc bank {type w l n first last} {
+    global segpitch
+    return [list [expr {($n - 1) * $segpitch + 0.9}] [expr {$l / 2.0 + 0.61}] {} [list $first $last] \
+        [list bankdraw $type $w $l $n $first $last]]
 }
 
-proc resdraw {type w l left right xc yc} {
-    place $type $xc $yc 90 w $w l $l guard 0 bar 0 doports 0
-    set e [expr {$l / 2.0 + 0.24}]
-    return [list [list $left above [expr {$xc - $e}] $yc metal2] \
-        [list $right above [expr {$xc + $e}] $yc metal2]]
+proc bankdraw {type w l n first last xc yc} {
+    global segpitch
+    set x0 [expr {$xc - ($n - 1) * $segpitch / 2.0}]
+    for {set k 0} {$k < $n} {incr k} {
+        device weldo_ea $type [expr {$x0 + $k * $segpitch}] $yc 0 w $w l $l guard 0 bar 0 doports 0
+    }
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set xa [expr {$x0 + $k * $segpitch - 0.23}]
+        set xb [expr {$x0 + ($k + 1) * $segpitch + 0.23}]
+        set s [expr {$k % 2 ? 1 : -1}]
+        rect metal1 $xa [expr {$yc + $s * ($l / 2.0 + 0.095)}] $xb [expr {$yc + $s * ($l / 2.0 + 0.385)}]
+    }
+    set y [expr {$yc + $l / 2.0 + 0.24}]
+    return [list [list $first above $x0 $y metal2] \
+        [list $last above [expr {$x0 + ($n - 1) * $segpitch}] $y metal2]]
 }
 
-# MIM capacitor, top plate reached on TopMetal1 and bottom plate on Metal5
-proc mim {w l top bottom} {
-    return [list [expr {$w + 1.2}] [expr {$l / 2.0 + 2.0}] {} [list $top $bottom] [list mimdraw $w $l $top $bottom]]
+# resistor segments lying down in two stacks that meet at the middle, joined at the bottom
+# both ends come out at the top of the middle, first on the left
+proc stacks {type w l n first last} {
+    global segpitch
+    set m [expr {$n / 2}]
+    return [list [expr {2 * $l + 2.72}] [expr {($m - 1) * $segpitch / 2.0 + 0.45}] {} [list $first $last] \
+        [list stacksdraw $type $w $l $n $first $last]]
 }
 
-proc mimdraw {w l top bottom xc yc} {
-    place cap_cmim $xc $yc 0 w $w l $l doports 0
+proc stacksdraw {type w l n first last xc yc} {
+    global segpitch
+    set m [expr {$n / 2}]
+    set inner [expr {$l / 2.0 + 0.095}]
+    set outer [expr {$l / 2.0 + 0.385}]
+    set taps {}
+    foreach side {-1 1} net [list $first $last] {
+        set cx [expr {$xc + $side * ($l / 2.0 + 0.93)}]
+        for {set k 0} {$k < $m} {incr k} {
+            set y [expr {$yc + (($m - 1) / 2.0 - $k) * $segpitch}]
+            device weldo_ea $type $cx $y 90 w $w l $l guard 0 bar 0 doports 0
+            if {$k < $m - 1} {
+                set s [expr {$k % 2 ? -$side : $side}]
+                rect metal1 [expr {$cx + $s * $inner}] [expr {$y - $segpitch - 0.23}] \
+                    [expr {$cx + $s * $outer}] [expr {$y + 0.23}]
+            }
+        }
+        lappend taps [list $net above [expr {$cx - $side * ($l / 2.0 + 0.24)}] \
+            [expr {$yc + ($m - 1) / 2.0 * $segpitch}] metal2]
+    }
+    set y [expr {$yc - ($m - 1) / 2.0 * $segpitch}]
+    rect metal1 [expr {$xc - 0.835}] [expr {$y - 0.15}] [expr {$xc + 0.835}] [expr {$y + 0.15}]
+    return $taps
+}
+
+# MIM capacitor over a group of items, top plate reached on TopMetal1 and bottom plate on Metal5
+proc covered {w l top bottom items} {
+    global devgap
+    set width [expr {-$devgap}]
+    set hh [expr {$l / 2.0 + 0.6}]
+    set below {}
+    set above [list $top $bottom]
+    foreach item $items {
+        set width [expr {$width + [lindex $item 0] + $devgap}]
+        set hh [expr {max($hh, [lindex $item 1])}]
+        set below [concat $below [lindex $item 2]]
+        set above [concat $above [lindex $item 3]]
+    }
+    return [list [expr {max($width, $w + 1.2)}] $hh $below $above \
+        [list covereddraw $w $l $top $bottom $width $items]]
+}
+
+proc covereddraw {w l top bottom width items xc yc} {
+    global devgap
+    set taps {}
+    set x [expr {$xc - $width / 2.0}]
+    foreach item $items {
+        set taps [concat $taps [{*}[lindex $item 4] [expr {$x + [lindex $item 0] / 2.0}] $yc]]
+        set x [expr {$x + [lindex $item 0] + $devgap}]
+    }
+    device weldo_ea cap_cmim $xc $yc 0 w $w l $l doports 0
     set edge [expr {$yc + $l / 2.0 + 0.6}]
     set xb [expr {$xc - $w / 2.0 + 2}]
     rect metal5 [expr {$xb - 0.5}] [expr {$edge - 1}] [expr {$xb + 0.5}] $edge
     rect metal6 [expr {$xc - 1}] $yc [expr {$xc + 1}] $edge
-    return [list [list $top above $xc $edge metal6] [list $bottom above $xb [expr {$edge - 0.5}] metal5]]
+    lappend taps [list $top above $xc $edge metal6] [list $bottom above $xb [expr {$edge - 0.5}] metal5]
+    return $taps
 }
 
 # vertical stub from a tap to its track: Metal3 tracks above a row, Metal4 below
 proc stub {layer x y1 y2} {
+    set up [expr {$y2 > $y1 ? 1 : -1}]
     switch $layer {
         metal3 {
-            set e [expr {$y2 > $y1 ? 0.15 : -0.15}]
-            rect metal3 [expr {$x - 0.1}] [expr {$y1 - $e}] [expr {$x + 0.1}] [expr {$y2 + $e}]
-            square via3 $x $y2 0.1
+            rect metal3 [expr {$x - 0.1}] [expr {$y1 - $up * 0.15}] [expr {$x + 0.1}] [expr {$y2 + $up * 0.15}]
+            vias $x $y2 3 4
         }
         metal2 {
-            rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y2 + ($y2 > $y1 ? 0.15 : -0.15)}]
-            square via2 $x $y2 0.1
+            rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y2 + $up * 0.15}]
+            vias $x $y2 2 3
         }
         metal5 {
-            rect metal5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y2 + ($y2 > $y1 ? 0.5 : -0.5)}]
-            square via4 $x $y2 0.1
-            square metal4 $x $y2 0.2
-            square via3 $x $y2 0.1
+            rect metal5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y2 + $up * 0.5}]
+            vias $x $y2 3 5
         }
         metal6 {
-            rect metal6 [expr {$x - 1}] $y1 [expr {$x + 1}] [expr {$y2 + ($y2 > $y1 ? 1 : -1)}]
-            square via5 $x $y2 0.31
-            square metal5 $x $y2 0.5
-            square via4 $x $y2 0.1
-            square metal4 $x $y2 0.2
-            square via3 $x $y2 0.1
+            rect metal6 [expr {$x - 1}] $y1 [expr {$x + 1}] [expr {$y2 + $up * 1}]
+            vias $x $y2 3 6
         }
     }
 }
+
+# stage 1 mirror, ABBA over shared sources with D1 at both ends and HOLD alone in the middle
+# the end dummies have D1 on both sides, so LVS drops them
+lassign [finger XMM] fw l nf
+set mirror [mos sg13_lv_nmos $fw $l 6 {D1 D1 VSS HOLD VSS D1 D1} {VSS D1 D1 D1 D1 VSS} VSS]
 
 # strips and gates of a row of halves over a common source, a dummy finger at each end
 # each half is h fingers, h even, that share their drains pairwise
@@ -177,13 +230,7 @@ proc halves {source h args} {
     return [list $strips $gates]
 }
 
-# stage 1 mirror, ABBA
-lassign [finger XMM] fw l nf
-set h [expr {$nf / 2}]
-lassign [halves VSS $h D1 D1 D1 HOLD D1 HOLD D1 D1] strips gates
-set mirror [mos sg13_lv_nmos $fw $l [expr {4 * $h + 2}] $strips $gates VSS]
-
-# input pair, each side in two halves crossed over two rows
+# input pair, ABBA along one row in quarters of h fingers
 lassign [finger XMIN] fw l nf
 set h [expr {$nf / 2}]
 lassign [halves TAIL $h VFB D1 VREF HOLD] strips gates
@@ -219,29 +266,31 @@ set pu2 [mos sg13_hv_pmos $fw $l $nf [alternate VIN VG $nf] [lrepeat $nf IBF] VI
 lassign [finger XMB1] fw l nf
 set b1 [mos sg13_hv_pmos $fw $l $nf [alternate VIN IBUF $nf] [lrepeat $nf IBUF] VIN]
 
-lassign $size(XRL) w l
-set rl [res rppd $w $l N2 VSS]
-lassign $size(XRF) w l
-set rf [res rhigh $w $l IBUF IBF]
+lassign $size(XRG) w l n
+set rg [stacks rppd $w $l $n HOLD D1]
+lassign $size(XRL) w l n
+set rl [bank rppd $w $l $n N2 VSS]
+lassign $size(XRF) w l n
+set rf [bank rhigh $w $l $n IBUF IBF]
 lassign $size(XCF) w l
-set cf [mim $w $l IBF VIN]
+set cf [covered $w $l IBF VIN [list $b1 $rf $pu2]]
 
-# rows from the bottom up, stage 2 between its resistor and stage 1 so that N2 and HOLD stay short
-# each row starts at the left edge or has one item centred on the axis of stage 1
-set axis [expr {[lindex $mirror 0] / 2}]
+# rows from the bottom up: the buffer under and beside the filter capacitor, stage 2, the gain resistor,
+# then stage 1, so that N2 and HOLD stay short
+# a row starts at the left edge, or has the item named by its first entry on the axis of stage 1
+set axis 50.0
 set rows [list \
-    [list {} $rf $cf] \
-    [list {} $rl] \
-    [list {} $s2 $bf $pu1 $pu2 $s1 $d1 $d2 $b1] \
-    [list 1 $ca $cs] \
+    [list {} $cf $bf $rl $pu1] \
+    [list 3 $d2 $d1 $s1 $cs $ca $s2] \
+    [list 0 $rg] \
     [list 0 $mirror] \
-    [list 0 $pair1] \
-    [list 0 $pair2] \
+    [list all $pair1 $pair2] \
     [list 0 $tail2 $tail1]]
 
 # trunks on Metal5 left of the rows, with tracks in each channel in the same order
-# HOLD runs on the axis of stage 1 instead, and N2 goes nearest. IBUF goes outermost, because its coupling
-# into PA and IB_DRV bypasses the IBUF filter and made the extracted loop ring near 4 MHz.
+# HOLD runs on the axis of stage 1 instead, and N2 on a short trunk between the buffer and stage 2.
+# IBUF goes outermost, because its coupling into PA and IB_DRV bypasses the IBUF filter and made
+# the extracted loop ring near 4 MHz.
 set trunkorder {HOLD N2 VSS VOUT Y X D1 TAIL VG PA IB_DRV IB_EA VFB VREF VIN IBF IBUF}
 set ports {VIN VOUT VSS VREF VFB IB_EA IB_DRV IBUF HOLD N2 VG}
 
@@ -267,10 +316,12 @@ foreach row $rows {
     set centre [lindex $row 0]
     set row [lrange $row 1 end]
     set hh 0
+    set width [expr {-$devgap}]
     set below {}
     set above {}
     foreach item $row {
         set hh [expr {max($hh, [lindex $item 1])}]
+        set width [expr {$width + [lindex $item 0] + $devgap}]
         set below [concat $below [lindex $item 2]]
         set above [concat $above [lindex $item 3]]
     }
@@ -279,11 +330,14 @@ foreach row $rows {
     set yc [expr {$y + $rowgap + [llength $below] * $track + 0.6 + $hh}]
 
     set taps {}
-    set x 0.0
-    if {$centre ne ""} {
-        set x [expr {$axis - [lindex $row $centre 0] / 2}]
-        foreach item [lrange $row 0 [expr {$centre - 1}]] {
-            set x [expr {$x - [lindex $item 0] - $devgap}]
+    switch -- $centre {
+        "" {set x $left}
+        all {set x [expr {$axis - $width / 2}]}
+        default {
+            set x [expr {$axis - [lindex $row $centre 0] / 2}]
+            foreach item [lrange $row 0 [expr {$centre - 1}]] {
+                set x [expr {$x - [lindex $item 0] - $devgap}]
+            }
         }
     }
     foreach item $row {
@@ -306,12 +360,21 @@ foreach row $rows {
     set y [expr {$yc + $hh + 0.6 + ([llength $above] - 1) * $track}]
 }
 
+# N2's trunk rises at the cascode's drain
+set n2x {}
+foreach t [lindex $channels 2 1] {
+    if {[lindex $t 0] eq "N2" && [lindex $t 1] eq "below"} {
+        lappend n2x [lindex $t 2]
+    }
+}
+set n2x [tcl::mathfunc::min {*}$n2x]
+
 # trunks for nets in more than one channel
-set trunkx [dict create HOLD $axis]
+set trunkx [dict create HOLD $axis N2 $n2x]
 set k 0
 foreach net $trunkorder {
-    if {$net ne "HOLD" && [dict exists $tracky $net] && [dict size [dict get $tracky $net]] > 1} {
-        dict set trunkx $net [expr {-2.0 - $k * $trunkpitch}]
+    if {![dict exists $trunkx $net] && [dict exists $tracky $net] && [dict size [dict get $tracky $net]] > 1} {
+        dict set trunkx $net [expr {-1.0 - $k * $trunkpitch}]
         incr k
     }
 }
@@ -331,11 +394,7 @@ dict for {net bychannel} $tracky {
         if {[dict exists $trunkx $net]} {
             set xt [dict get $trunkx $net]
             lappend xs $xt
-            if {$layer eq "metal3"} {
-                square via3 $xt $yt 0.1
-                square metal4 $xt $yt 0.2
-            }
-            square via4 $xt $yt 0.1
+            vias $xt $yt [expr {$layer eq "metal3" ? 3 : 4}] 5
         }
         rect $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
