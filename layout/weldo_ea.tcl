@@ -95,6 +95,7 @@ proc mosdraw {type fw l nf strips gates body xc yc} {
 
 # upright poly resistor segments side by side, joined at alternate ends
 # an even count brings both ends out at the top
+# the joints are doubled on Metal2, because the generator's Metal2 end pad alone is under the minimum area
 proc bank {type w l n first last} {
     global segpitch
     return [list [expr {($n - 1) * $segpitch + 0.9}] [expr {$l / 2.0 + 0.61}] {} [list $first $last] \
@@ -111,7 +112,9 @@ proc bankdraw {type w l n first last xc yc} {
         set xa [expr {$x0 + $k * $segpitch - 0.23}]
         set xb [expr {$x0 + ($k + 1) * $segpitch + 0.23}]
         set s [expr {$k % 2 ? 1 : -1}]
-        rect metal1 $xa [expr {$yc + $s * ($l / 2.0 + 0.095)}] $xb [expr {$yc + $s * ($l / 2.0 + 0.385)}]
+        foreach layer {metal1 metal2} {
+            rect $layer $xa [expr {$yc + $s * ($l / 2.0 + 0.095)}] $xb [expr {$yc + $s * ($l / 2.0 + 0.385)}]
+        }
     }
     set y [expr {$yc + $l / 2.0 + 0.24}]
     return [list [list $first above $x0 $y metal2] \
@@ -140,15 +143,19 @@ proc stacksdraw {type w l n first last xc yc} {
             device weldo_ea $type $cx $y 90 w $w l $l guard 0 bar 0 doports 0
             if {$k < $m - 1} {
                 set s [expr {$k % 2 ? -$side : $side}]
-                rect metal1 [expr {$cx + $s * $inner}] [expr {$y - $segpitch - 0.23}] \
-                    [expr {$cx + $s * $outer}] [expr {$y + 0.23}]
+                foreach layer {metal1 metal2} {
+                    rect $layer [expr {$cx + $s * $inner}] [expr {$y - $segpitch - 0.23}] \
+                        [expr {$cx + $s * $outer}] [expr {$y + 0.23}]
+                }
             }
         }
         lappend taps [list $net above [expr {$cx - $side * ($l / 2.0 + 0.24)}] \
             [expr {$yc + ($m - 1) / 2.0 * $segpitch}] metal2]
     }
     set y [expr {$yc - ($m - 1) / 2.0 * $segpitch}]
-    rect metal1 [expr {$xc - 0.835}] [expr {$y - 0.15}] [expr {$xc + 0.835}] [expr {$y + 0.15}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$xc - 0.835}] [expr {$y - 0.15}] [expr {$xc + 0.835}] [expr {$y + 0.15}]
+    }
     return $taps
 }
 
@@ -210,9 +217,9 @@ proc stub {layer x y1 y2} {
 }
 
 # stage 1 mirror, ABBA over shared sources with D1 at both ends and HOLD alone in the middle
-# the end dummies have D1 on both sides, so LVS drops them
+# it has no dummies: one beside a D1 end strip is a device from D1 to VSS, which LVS keeps
 lassign [finger XMM] fw l nf
-set mirror [mos sg13_lv_nmos $fw $l 6 {D1 D1 VSS HOLD VSS D1 D1} {VSS D1 D1 D1 D1 VSS} VSS]
+set mirror [mos sg13_lv_nmos $fw $l 4 {D1 VSS HOLD VSS D1} {D1 D1 D1 D1} VSS]
 
 # strips and gates of a row of halves over a common source, a dummy finger at each end
 # each half is h fingers, h even, that share their drains pairwise
@@ -396,8 +403,9 @@ dict for {net bychannel} $tracky {
             lappend xs $xt
             vias $xt $yt [expr {$layer eq "metal3" ? 3 : 4}] 5
         }
-        rect $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.4)}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
+        rect $layer $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
     }
 }
 dict for {net xt} $trunkx {
