@@ -44,10 +44,11 @@ def block_runs(root, header, netlist, folder, load):
     log = simulate(folder / "open_loop", root / "model/open_loop.sp", {"iload": load}, header, netlist)
     op = weldo.read_figures(log, ["vin_op", "vout_op", "vg_op", "vfb_op", "vref_op"])
     scale, amplifier = weldo.read_table(folder / "open_loop/amplifier.dat",
-                                        ["a_re", "a_im", "b_re", "b_im", "d1_re", "d1_im"])
+                                        ["a_re", "a_im", "b_re", "b_im"])
     _, coupling = weldo.read_table(folder / "open_loop/coupling.dat",
                                    ["avg_re", "avg_im", "an2_re", "an2_im"])
     noise_scale, noise = weldo.read_table(folder / "open_loop/noise.dat", ["inoise_spectrum"])
+    _, mirror = weldo.read_table(folder / "open_loop/mirror.dat", ["d1_re", "d1_im"])
 
     pass_params = {name: op[name] for name in ("vin_op", "vg_op", "vout_op")}
     log = simulate(folder / "pass", root / "model/pass.sp", pass_params, header, netlist)
@@ -65,7 +66,7 @@ def block_runs(root, header, netlist, folder, load):
         "frequency": frequencies,
         "gain": [-a for a in weldo.complex_column(amplifier, "a")],
         "beta": weldo.complex_column(amplifier, "b"),
-        "d1": weldo.complex_column(amplifier, "d1"),
+        "d1": weldo.complex_column(mirror, "d1"),
         "alpha_vg": weldo.complex_column(coupling, "avg"),
         "alpha_n2": weldo.complex_column(coupling, "an2"),
         "ydrain": weldo.complex_column(device, "ydrain"),

@@ -17,6 +17,8 @@ xdiv vdiv vfb 0 weldo_divider
 
 * 1 F holds VOUT at ac ground, so that the amplifier and the coupling are seen without the pass device's output
 cground vout 0 1
+* holds HOLD at ac ground for the mirror's run only
+chold xcore.hold 0 1e-18
 iload vout 0 {iload}
 .nodeset v(vout)=1.2 v(xcore.vg)=2.2 v(xcore.n2)=1.4 v(xcore.hold)=0.35
 + v(xcore.xilim.limit_out)=0 v(xcore.xilim.fast)=0 v(xcore.xilim.rs_tap)=0
@@ -47,14 +49,11 @@ alter vac ac = 1
 ac dec 20 10 10meg
 let a = v(xcore.vg)/v(vfb)
 let b = v(vfb)/v(vac)
-let d1 = v(xcore.xea.d1)/v(vfb)
 let a_re = real(a)
 let a_im = imag(a)
 let b_re = real(b)
 let b_im = imag(b)
-let d1_re = real(d1)
-let d1_im = imag(d1)
-wrdata amplifier.dat a_re a_im b_re b_im d1_re d1_im
+wrdata amplifier.dat a_re a_im b_re b_im
 
 * coupling from VIN with VFB and VOUT at ac ground
 alter vac ac = 0
@@ -72,5 +71,16 @@ wrdata coupling.dat avg_re avg_im an2_re an2_im
 noise v(xcore.vg) vac dec 20 10 100k
 setplot previous
 wrdata noise.dat inoise_spectrum
+
+* mirror against pair, D1 over VFB with HOLD at ac ground
+* XRG joins D1 to HOLD, whose swing would otherwise move D1 too
+alter chold c = 1
+alter vsup ac = 0
+alter vac ac = 1
+ac dec 10 10 100
+let d1 = v(xcore.xea.d1)/v(vfb)
+let d1_re = real(d1)
+let d1_im = imag(d1)
+wrdata mirror.dat d1_re d1_im
 .endc
 .end

@@ -21,8 +21,8 @@ AVT_LV_NMOS = 3.9e-9
 A_RPPD = 1.5e-2 * 1e-6
 
 # drawn sizes of the matched devices, m2
-PAIR_AREA = 20e-12
-MIRROR_AREA = 80e-12
+PAIR_AREA = 128e-12
+MIRROR_AREA = 60e-12
 DIVIDER_UNIT_AREA = 2e-6 * 300e-6
 
 

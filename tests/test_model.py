@@ -66,7 +66,7 @@ def test_closed_loop_noise_follows_the_loop():
 
 
 def test_matching_sigmas():
-    assert weldo.offset_sigma(0) == pytest.approx(math.sqrt(2) * 2.2e-9 / math.sqrt(20e-12), rel=1e-9)
+    assert weldo.offset_sigma(0) == pytest.approx(math.sqrt(2) * 2.2e-9 / math.sqrt(128e-12), rel=1e-9)
     assert weldo.offset_sigma(1) > weldo.offset_sigma(0.5) > weldo.offset_sigma(0)
     assert weldo.ratio_sigma() == pytest.approx(5.0e-4, rel=1e-3)
 
