@@ -83,8 +83,8 @@ psr_sweep: all
 
 # integrated output noise at 1 and 20 mA and its largest sources
 noise: all
-	signoff sim signoff/weldo.toml noise --corner tt --out build/signoff/noise
-	cat build/signoff/noise/spec/noise/tt/post.log
+	signoff sim signoff/weldo.toml noise --corner tt,ss_cold,ff_hot --out build/signoff/noise
+	cat build/signoff/noise/spec/noise/*/post.log
 
 # the regulator model at the typical corner, beside its transistor PSR run; curves in model.json
 model: all

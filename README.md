@@ -106,7 +106,7 @@ one of the tools above is missing.
 make function    # the main job: the whole circuit with a toggling load at the typical corner
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
-make noise       # output noise at 1 and 20 mA, tt, with its five largest sources; not run in CI
+make noise       # output noise at 1 and 20 mA at every corner, with its five largest sources; not run in CI
 make layout      # weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/
 make flow        # weldo_seq through OpenROAD into build/flow/, with its route and slack figures
 make layout_plots  # the pictures of the drawn cells in doc/plots/
