@@ -861,8 +861,11 @@ Resistor marker layers
    Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so
    LVS found no resistors. For weldo_ea, layout/resistor_marks.py copies the
    resistor cells' SalBlock to EXTBlock and pSD to nSD after Magic. The
-   divider's script writes its EXTBlock shape as a small GDS cell and reads
-   it back with ``gds readonly true``.
+   divider's script first wrote its EXTBlock shape as a small GDS cell and
+   read it back with ``gds readonly true``. Every drawn cell now goes
+   through the same make step (build/layout/CELL.magic.gds to
+   build/layout/CELL.gds), which fails if a SalBlock shape lies outside a
+   generated resistor cell.
 
 Wiring capacitance in the loop
    Adjacent HOLD and N2 trunks coupled 6 fF across stage 2, a Miller
@@ -871,13 +874,83 @@ Wiring capacitance in the loop
    stage 2 between its load resistor and stage 1 cut N2 to 37 fF. IBUF ran
    beside IB_DRV (27.6 fF) and PA (14 fF), which bypassed its 80 kHz filter,
    and the extracted loop rang near 4 MHz, so IBUF now runs outermost. HOLD
-   on a trunk over the axis of stage 1 carries 11 fF instead of 17.7 fF.
+   on a trunk over the axis of stage 1 carries 11 fF instead of 17.7 fF. In
+   the compact cell HOLD's trunk rises from stage 2 on the axis and N2's runs
+   below it, so the two never run side by side (0.01 fF between them).
 
 Tie ring without p+ implant
    The divider's first substrate ring was a 0.6 um contact ring with no pSD
    around it, and DRC gave about 4,000 markers (Cnt.c, Cnt.g2, M1.c1). The
    ring is now 0.6 um of pSD and Metal1 with a 0.3 um contact row down its
    middle.
+
+Larger pair raised the crossover
+   The first resize of stage 1 for noise (pair 40 um by 2 um, mirror 10 um
+   by 6 um, feed-forward capacitor scaled to 32 um) left 0.6 degrees of
+   phase margin at tt, 0.47 uF and 20 mA, schematic. Stage 1's gain rose
+   from 28.8 to 32.4 dB and its pole fell from 13.4 to 10.7 MHz, and the
+   larger feed-forward capacitor lifted the divider's gain above its pole,
+   so the crossover moved from 5.8 to 8.4 MHz. XRG across the mirror now
+   sets stage 1's gain, and the feed-forward capacitor stays at 16 um.
+
+Stage 2 current as a difference
+   The common-source device carries the stage 2 source's 9 IB_DRV less
+   the load's N2/RL. Over corners that was 2.5 to 11.3 uA, 0.27 to 0.68
+   of the mirror's current, so HOLD moved by 120 mV against D1's 16 mV and
+   the resized amplifier's systematic offset spread from -5.2 to -0.7 mV.
+   The source is now 12.5:1 (25 uA), the load 110 kohm, and the device 2 um
+   long at the mirror's current density, and the offset with weldo_bias
+   feeding the bench lies within 0.45 mV of zero at every corner.
+
+Stage 2 gain at ss_cold
+   With the common-source device matched at 5 um by 2 um, stage 2's gain
+   was 21 dB at every corner instead of 13.6 dB at ss_cold, and the phase
+   margin at ss_cold, 0.47 uF and 20 mA fell to 15 degrees. Mirror and
+   common-source device now run near 0.25 V of overdrive (7.5 um by 8 um,
+   2.4 um by 2 um), which cuts stage 2's gm to 16 to 17 dB of gain and
+   the mirror's share of noise and offset with it.
+
+Gain resistor in rhigh
+   XRG in rhigh (about 300 kohm) gave stage 1 2.2 dB more gain at ss_cold
+   than at tt and 3.4 dB less at ff_hot, which left 60.8 degrees at ss_cold
+   and 53 uV of noise at ff_hot, 20 mA, where stage 2's noise is referred
+   through the lowest gain. In rppd (0.5 um by 720 um, about 380 kohm) the
+   gain stays within 2 dB over corners, the margin is 63.7 to 69.7 degrees
+   and the noise at ff_hot 49.3 uV.
+
+Tail diode noise
+   The tail mirror's diode at 2 um by 2 um added 9.3 uV at ff_hot through its
+   12:1 copy. At 4 um by 4 um (and 48 um by 4 um for the copy) it adds 5.1 uV.
+
+Mirror dummies kept by LVS
+   With two fingers a side, the mirror's ABBA order puts D1 strips at both
+   ends, so an end dummy is a D1-to-VSS device that LVS keeps (four lv NMOS
+   against three). The mirror is drawn without dummies.
+
+Resistor end pads under the Metal2 minimum area
+   Joining the folded resistor segments on Metal1 alone left the
+   generator's Metal2 end pads at 0.133 um2, 66 M2.d errors. The joints are
+   doubled on Metal2.
+
+Single-tap tracks under the minimum area
+   Tracks whose only tap sits on the HOLD trunk (the common-source gate and
+   the mirror's centre strip) gave M3.d and M4.d errors. Every track is at
+   least 0.8 um long.
+
+Offset bench on undrawn blocks
+   Fed from weldo_bias, weldo_ilim and weldo_startup as schematics, the
+   block's offset row could not be judged, because an analog configuration
+   holds every cell of a row's deck to its extracted layout. weldo_bias is
+   now drawn, the bench takes IBUF from the bias's IB_ILIM output (2 uA
+   against 2.5 uA in the part at 1 mA) and ties the sense drain to VIN, and
+   weldo_startup, whose device on HOLD is off once VOUT is up, is left out.
+
+Model's mirror ratio through XRG
+   The model read gm_m/gm_p as 1/(2 D1/VFB) from the open-loop run. XRG
+   joins D1 to HOLD, which swings 20 to 25 times VFB, so that reading gave
+   an offset sigma of 1.43 mV. D1/VFB is now read with HOLD held at ac ground
+   by 1 F, which gives 0.43 mV at tt beside 0.43 to 0.45 mV from the offset
+   row's mismatch runs.
 
 Special runs
 ------------
