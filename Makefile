@@ -20,7 +20,7 @@ build/weldo_seq_cosim.vvp: rtl/weldo_seq_cosim.sv rtl/weldo_seq.sv
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds
+layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds build/layout/weldo_bias.gds
 
 # magic leaves out the resistors' marker layers, which resistor_marks.py adds
 build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/primitives.tcl layout/resistor_marks.py
@@ -38,7 +38,7 @@ build/layout/%.magic.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
 	@test -s $@
 
-.SECONDARY: build/layout/weldo_divider.magic.gds build/layout/weldo_pass.magic.gds
+.SECONDARY: build/layout/weldo_divider.magic.gds build/layout/weldo_pass.magic.gds build/layout/weldo_bias.magic.gds
 
 build/layout/%.gds: build/layout/%.magic.gds layout/resistor_marks.py
 	$(PYTHON) layout/resistor_marks.py $< $@
@@ -49,6 +49,7 @@ layout_plots: layout
 	$(PYTHON) layout/render.py build/layout/weldo_ea.gds doc/plots/weldo_ea_layout.png
 	$(PYTHON) layout/render.py build/layout/weldo_divider.gds doc/plots/weldo_divider_layout.png
 	$(PYTHON) layout/render.py build/layout/weldo_pass.gds doc/plots/weldo_pass_layout.png
+	$(PYTHON) layout/render.py build/layout/weldo_bias.gds doc/plots/weldo_bias_layout.png
 
 # the datasheet's transient plots at tt, committed under doc/plots; too long for CI
 plots: all

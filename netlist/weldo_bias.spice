@@ -58,23 +58,5 @@ XCF NBF VSS cap_cmim w=40u l=40u
 * VREF is fixed, so this copy needs no cascode
 XMO6 VREF NB VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1
 
-* wire loads
-XCW1 NB VSS cparasitic c=10f
-XCW2 PG VSS cparasitic c=5f
-XCW3 RS VSS cparasitic c=3f
-XCW4 ST VSS cparasitic c=2f
-XCW5 ST1 VSS cparasitic c=2f
-XCW6 NC VSS cparasitic c=10f
-XCW7 PC VSS cparasitic c=5f
-XCW8 PA1 VSS cparasitic c=2f
-XCW9 PA2 VSS cparasitic c=2f
-XCW10 NA1 VSS cparasitic c=2f
-XCW11 NA2 VSS cparasitic c=3f
-XCW12 NBF VSS cparasitic c=3f
-XCW13 O1 VSS cparasitic c=2f
-XCW14 O2 VSS cparasitic c=2f
-XCW15 O3 VSS cparasitic c=2f
-XCW16 O4 VSS cparasitic c=2f
-XCW17 O5 VSS cparasitic c=2f
 
 .ends weldo_bias
