@@ -22,23 +22,14 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds build/layout/weldo_bias.gds
 
-# magic leaves out the resistors' marker layers, which resistor_marks.py adds
-build/layout/weldo_ea.gds: layout/weldo_ea.tcl layout/primitives.tcl layout/resistor_marks.py
-	@mkdir -p build/layout
-	@rm -f build/layout/weldo_ea.magic.gds
-	cd build/layout && WELDO_EA_GDS=weldo_ea.magic.gds \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/weldo_ea.tcl </dev/null >weldo_ea.magic.log 2>&1 \
-		|| (tail -20 weldo_ea.magic.log; exit 1)
-	$(PYTHON) layout/resistor_marks.py build/layout/weldo_ea.magic.gds $@
-
 # magic runs in build/layout and leaves out the resistors' marker layers, which resistor_marks.py adds
-build/layout/%.magic.gds: layout/%.tcl
+build/layout/%.magic.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
 	@test -s $@
 
-.SECONDARY: build/layout/weldo_divider.magic.gds build/layout/weldo_pass.magic.gds build/layout/weldo_bias.magic.gds
+.SECONDARY: build/layout/weldo_ea.magic.gds build/layout/weldo_divider.magic.gds build/layout/weldo_pass.magic.gds build/layout/weldo_bias.magic.gds
 
 build/layout/%.gds: build/layout/%.magic.gds layout/resistor_marks.py
 	$(PYTHON) layout/resistor_marks.py $< $@

@@ -1,4 +1,4 @@
-# WELDO_EA_GDS=out.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/weldo_ea.tcl
+# run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> weldo_ea.tcl
 # Magic leaves EXTBlock and nSD off its resistors, so make layout passes the GDS through resistor_marks.py
 
 source [file join [file dirname [info script]] primitives.tcl]
@@ -439,5 +439,5 @@ foreach net $ports {
 }
 
 select top cell
-gds write $env(WELDO_EA_GDS)
+gds write weldo_ea.magic.gds
 quit -noprompt
