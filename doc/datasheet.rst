@@ -738,12 +738,20 @@ on 3,270 µm² in a 133.5 µm square.
 Layout
 ------
 
-weldo_ea, weldo_divider and weldo_pass are drawn by Magic Tcl scripts with
-the kit's device generators (``make layout``) and pass DRC and LVS in their
-own configurations. The input pair is a common-centroid quad with dummies,
-the mirror is interdigitated, and the divider's five units are interdigitated
-with dummies at both ends. Every N+ area outside an n-well lies within
-10.9 µm of a substrate tie (2.94 µm in weldo_ea, 10.9 µm in weldo_pass).
+weldo_bias, weldo_ea, weldo_divider and weldo_pass are drawn by Magic Tcl
+scripts with the kit's device generators (``make layout``), on a small shared
+file of drawing primitives (layout/primitives.tcl), and pass DRC and LVS in
+their own configurations. One make step adds the resistor marker layers that
+Magic leaves out. In weldo_ea the input pair is one row of four 8-finger
+quarters in ABBA order with dummies at the ends, the mirror is interdigitated
+ABBA, and the long resistors are folded beside the devices they serve: XRG
+(20 segments) under the mirror, XRL (6 segments) beside stage 2 and XRF
+(10 segments) between the buffer's bias devices, with the filter capacitor
+over them. In weldo_bias the multiplier's 8:1 pair and the output sinks form
+one common-centroid array, and XRB has a dummy segment at each end. The
+divider's five units are interdigitated with dummies at both ends. Every N+
+area outside an n-well lies within 10.9 µm of a substrate tie (2.32 µm in
+weldo_ea, 2.44 µm in weldo_bias, 10.9 µm in weldo_pass).
 
 weldo_pass is one row of the 15 pass devices of ten 20 µm fingers, with the
 sense finger between the seventh and the eighth, two dummy fingers at each
@@ -762,12 +770,18 @@ and 16 mA/µm on TopMetal2.
 
    * - Cell
      - Area
+   * - weldo_bias
+     - 11,643 µm²
    * - weldo_ea
-     - 53,164 µm²
+     - 11,224 µm² (102.6 µm by 110 µm)
    * - weldo_divider
      - 6,714 µm²
    * - weldo_pass
      - 8,560 µm² (176 µm by 48.6 µm)
+
+.. figure:: plots/weldo_bias_layout.png
+
+   weldo_bias.
 
 .. figure:: plots/weldo_ea_layout.png
 

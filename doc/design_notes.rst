@@ -211,71 +211,47 @@ device alone gives 64.4 dB.
 Output noise
 ------------
 
-``signoff sim signoff/weldo.toml noise --corner CORNER`` integrates the
-output noise from 10 Hz to 100 kHz, and its post script lists the largest
-sources in build/signoff/.../post.log (``make noise`` prints the list for
-tt). The shares below sum each group's sources in quadrature.
+``make noise`` integrates the output noise from 10 Hz to 100 kHz at every
+corner (``signoff sim signoff/weldo.toml noise --corner tt,ss_cold,ff_hot``)
+and lists the largest sources. The first columns are the circuit before the
+amplifier's redesign (commit 1a1eb2c), the others the circuit as it stands,
+both with the drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, load
-     - Total, first cut
-     - Total
-     - Bias, first cut
-     - Bias
-     - Stage 1
-     - Divider
-   * - tt, 1 mA
-     - 81.9 uV
-     - 81.9 uV
-     - 8.4 uV
-     - 9.4 uV
-     - 78.8 uV
-     - 19.4 uV
-   * - tt, 20 mA
-     - 82.1 uV
-     - 82.1 uV
-     - 10.6 uV
-     - 11.9 uV
+   * - Corner
+     - Before, 1 mA
+     - Before, 20 mA
+     - Now, 1 mA
+     - Now, 20 mA
+   * - tt
      - 78.6 uV
-     - 19.4 uV
-   * - ss_cold, 1 mA
-     - 73.3 uV
-     - 73.2 uV
-     - 11.6 uV
-     - 11.1 uV
-     - 69.9 uV
-     - 17.8 uV
-   * - ss_cold, 20 mA
-     - 74.9 uV
-     - 74.6 uV
-     - 20.2 uV
-     - 19.2 uV
-     - 69.4 uV
-     - 17.8 uV
-   * - ff_hot, 1 mA
-     - 90.6 uV
-     - 90.5 uV
-     - 8.2 uV
-     - 9.5 uV
+     - 78.7 uV
+     - 42.8 uV
+     - 43.8 uV
+   * - ss_cold
+     - 70.1 uV
+     - 71.1 uV
+     - 38.6 uV
+     - 39.9 uV
+   * - ff_hot
      - 87.2 uV
-     - 20.6 uV
-   * - ff_hot, 20 mA
-     - 90.8 uV
-     - 90.7 uV
-     - 9.9 uV
-     - 11.8 uV
-     - 87.2 uV
-     - 20.8 uV
+     - 87.4 uV
+     - 47.6 uV
+     - 48.6 uV
 
-The five largest sources are the same at every corner and load: the input
-pair XMIN1 and XMIN2 (44 to 56 uV each, almost all flicker noise), the
-mirror XMM1 and XMM2 (21 to 26 uV each) and the divider's lower unit XRL1
-(14 to 17 uV). Stage 1 alone gives 69 to 87 uV, so the aim of 50 uV cannot be
-reached by the bias. The bias adds at most 2.5 uV in quadrature. Its largest
-source after the change is the IB_DRV filter resistor (13.7 uV of thermal
-noise at ss_cold, 20 mA), where the first cut's was the diode XMN1 (15.0 uV).
+Extraction splits every device into its fingers, so the shares come from the
+same bench on the schematics (``--schematic``), summed in quadrature by
+group. At tt and 1 mA the input pair gives 30.3 uV (71.1 uV before), the
+mirror 13.7 uV (25.0 uV), the divider 19.2 uV, the bias 16.1 uV (8.1 uV) and
+the rest of the amplifier 8.6 uV. At ff_hot and 20 mA the same groups give
+33.8, 14.2, 20.7, 20.5 and 12.1 uV. The pair and mirror noise is almost all
+flicker noise. The bias's share grew because stage 2's source now copies
+IB_DRV 12.5 times and stage 1's gain is lower, and its largest source is the
+IB_DRV filter resistor (thermal noise up to its 65 kHz corner). The divider's
+lower unit alone gives 14 to 17 uV, so at 120 kohm the divider holds the
+total above about 20 uV whatever the amplifier does.
 
 Model
 -----
@@ -952,6 +928,31 @@ Model's mirror ratio through XRG
    by 1 F, which gives 0.43 mV at tt beside 0.43 to 0.45 mV from the offset
    row's mismatch runs.
 
+Shorted dummies in weldo_bias
+   The bias array's dummies first had their gates on VSS or VIN, so LVS kept
+   them as devices. LVS drops a dummy only when gate, source and drain are on
+   one net, so the array's dummies now have all three on O2, and the PMOS
+   pair relies on its shared source for symmetry without dummies.
+
+Metal2 area on narrow bias devices
+   On the 0.5 um devices (XMS1, XMS2, XMO6) the generator's Metal2 on source
+   and drain is under the minimum area (M2.d, V2.c1), and a pad beside it
+   made a notch (M2.b). These devices are drawn one finger each with their
+   end pads widened outward. Turning off the lower gate contacts to make
+   room broke the generator's own pSD enclosure (pSD.i, pSD.j) and was
+   dropped.
+
+Bias settling read through VREF
+   The startup bench reads the bias from the VREF pin's current, the VREF
+   pull-down's copy of the bias. The larger input pair draws about 17 nA of
+   gate current from VREF while VOUT charges (4 nA with the old pair), so at
+   ss_cold with 0.47 uF the pin current stays under 90 % of its final value
+   until VOUT settles and bias_settle_us reads 24.7 us, while the IB_START
+   copy inside weldo_startup reaches 90 % at 12.2 us (a probe of the same
+   run). The row bias_startup is judged at the bench's 1 uF, where it reads
+   15.9 us with the drawn bias. The bench keeps the pin current, which a
+   tester can see.
+
 Special runs
 ------------
 
@@ -1027,7 +1028,10 @@ Open VREF (DR-6)
    leaves VREF open. The internal pull-down holds VREF at 6 to 10 uV. VOUT
    rises with the ramp while weldo_startup holds n1 low, peaks at 0.69 V
    (0.47 uF) and 0.48 V (1 uF), and is falling through 0.65 V and 0.47 V at
-   1 ms. No lv device sees more than VOUT.
+   1 ms. No lv device sees more than VOUT. With the larger input pair and the
+   drawn bias the same run at tt holds VREF under 1 uV and VOUT peaks at
+   0.147 V (0.47 uF) and 0.070 V (1 uF); at ff_hot VREF stays under 2.4 uV
+   and VOUT under 0.085 V.
 
 VDDD at 0 V (DR-10)
    ``signoff sim signoff/weldo.toml startup --corner tt --at vddd=0`` and the
