@@ -5,8 +5,8 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each fault below was shown with a worked case at
 the worst corner. Later cases from a second reading of the plan are listed as
 DR-10 to DR-13, and DR-14 to DR-18 come from a review of the first cut. DR-19
-and DR-23 come from a review of the built specification, and DR-26 to DR-28
-from a review of the plan for the work beyond it. The last column names the
+to DR-23 and DR-29 come from a review of the built specification, and DR-26
+to DR-28 from a review of the plan for the work beyond it. The last column names the
 bench, row or run that covers the fault in this project.
 
 .. list-table::
@@ -207,6 +207,44 @@ bench, row or run that covers the fault in this project.
        its cascode level. Design notes, Fast current-limit path.
      - hard_short_peak and hard_short_excess at every corner, 0 and 20 mA,
        0.47 and 1 uF (at most 108.1 mA and 0.339 us, ss_cold, 20 mA); the fault ilim_kick_gate_on_source
+   * - DR-20
+     - The drawn amplifier was a strip of about 900 um by 60 um (53,164
+       um2), because its two long resistors were straight bars and its
+       filter capacitor sat at the far end. The two drawn cells added their
+       resistor marker layers by two different steps.
+     - medium
+     - weldo_ea is redrawn for the new sizes at 102.6 um by 110 um: XRG,
+       XRL and XRF are folded into series segments beside the devices they
+       serve and the filter capacitor lies over the buffer's bias devices.
+       Every drawn cell goes through one make step that adds the marker
+       layers, and the scripts share layout/primitives.tcl.
+     - ea_area in signoff/weldo_ea.toml (11,224 um2, at most 15,000); DRC
+       and LVS of every drawn cell; ea_offset
+   * - DR-21
+     - The drawn cells' rows (ea_offset, divider_ratio) named no corners, so
+       they ran at tt only, and the ss_cold and ff_hot corners with wcs and
+       bcs resistors were never simulated on the extracted cells.
+     - low
+     - Both rows name tt, ss_cold and ff_hot. divider_ratio says in its
+       reason that its bench drives VOUT from its own source, so the
+       corner's VIN reaches nothing.
+     - ea_offset and divider_ratio at every corner, 20 samples
+       (divider_ratio -0.162 % at 3 sigma, every corner)
+   * - DR-22
+     - Output noise was 70 to 87 uV rms from 10 Hz to 100 kHz, the flicker
+       noise of stage 1's pair and mirror, and a 40 um pair alone cut the
+       phase margin to 34.5 degrees.
+     - medium
+     - The pair is 64 um by 2 um (128 um2 a side) and the mirror 7.5 um by
+       8 um near 0.25 V of overdrive. XRG (rppd, about 380 kohm) across the
+       mirror sets stage 1's gain, so the larger pair does not raise the
+       crossover, and the feed-forward capacitor stays at 16 um. The noise
+       is 38.6 to 48.6 uV at every corner and load, under the 50 uV aim.
+       Design notes, Output noise.
+     - ``make noise`` (before and after in the design notes); the model's
+       noise figure; phase_margin at every corner (64.3 degrees at ss_cold,
+       0.47 uF and 20 mA, from ``signoff sim signoff/weldo.toml loop_gain
+       --corner ss_cold``)
    * - DR-23
      - With 1 uF, a start-up into 60 ohm reaches 1.17 V in 41 to 51 us,
        because the limit holds during start-up and the charge current is
@@ -249,3 +287,20 @@ bench, row or run that covers the fault in this project.
        mismatch.
      - pass_ratio_error_pct, 20 samples at every corner (-3.80 % at 3 sigma, ss_cold);
        short_circuit_3sigma on the extracted pass device
+   * - DR-29
+     - With all corners named, ea_offset missed: with the bench's fixed
+       2 uA bias the mean moved by +1.45 and -3.24 mV over corners, and fed
+       from weldo_bias by +0.65 and -0.69 mV, and the row read +3.57 mV at
+       ss_cold and -3.45 mV at ff_hot against +-3.3 mV.
+     - medium
+     - The bench is fed from the drawn weldo_bias and closed around the
+       drawn pass device. Stage 2's common-source device is 2 um long at the
+       mirror's current density, and its source (12.5:1 of IB_DRV) is large
+       beside the load's current, so HOLD follows D1 at every corner. The
+       pair and mirror are those of DR-22. weldo_bias is drawn so that the
+       block's configuration can judge the row on layouts alone.
+     - ea_offset, 20 samples at every corner (-2.32/+0.80, -2.42/+0.89 and
+       -1.93/+1.25 mV at tt, ss_cold and ff_hot); once outside CI with 100
+       samples, ``signoff sim signoff/weldo_ea.toml ea_offset --samples 100
+       --corner tt,ss_cold,ff_hot`` (-2.32/+1.08, -2.39/+1.17 and
+       -1.97/+1.52 mV)
