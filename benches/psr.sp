@@ -17,16 +17,16 @@ echo "vout_start_v = $&v(vout)"
 ac lin 1 100k 100k
 let r[2] = mag(v(vout)/v(vin))
 
-* line sensitivity of the IB_DRV sink, 3.0 to 3.6 V
+* line sensitivity of the bias, 3.0 to 3.6 V, from the VREF pull-down, the one copy that reaches a pin
 alter vsup dc = 3.0
 op
-let r[7] = @n.xdut.xcore.xbias.xmo2.nsg13_hv_nmos[ids]
+let r[7] = -i(vref)
 alter vsup dc = 3.3
 op
-let r[8] = @n.xdut.xcore.xbias.xmo2.nsg13_hv_nmos[ids]
+let r[8] = -i(vref)
 alter vsup dc = 3.6
 op
-let r[9] = @n.xdut.xcore.xbias.xmo2.nsg13_hv_nmos[ids]
+let r[9] = -i(vref)
 let vnominal = r[12]
 alter vsup dc = $&vnominal
 

@@ -76,19 +76,13 @@ def test_psr_known_coupling(tmp_path, line, psr):
     assert figures["psr_1mhz_db"] == pytest.approx(psr, abs=0.05)
 
 
-BIAS_DEVICE = "@n.xdut.xcore.xbias.xmo2.nsg13_hv_nmos[ids]"
-
-
 @pytest.mark.parametrize("bias_line", [0.01, -0.02])
 def test_psr_bias_line_sensitivity(tmp_path, bias_line):
-    # the stand-in has no transistor, so its bias branch is read through the source that carries it
-    def probe(deck):
-        assert deck.count(BIAS_DEVICE) == 3
-        return deck.replace(BIAS_DEVICE, "i(v.xdut.vbias)")
-
+    # the stand-in's VREF sink moves by bias_line per volt; at 3.0 V its supply ramp term is
+    # just under 1, because VIN sits 0.2 ohm below vsup, which adds 0.1 % of the figure
     figures = run_standin(tmp_path, "psr", "standin.spice", "weldo",
-                          f"line=0.01 rout=1e-6 ibias=5u bias_line={bias_line}", edit=probe)
-    assert figures["bias_line_pct_per_v"] == pytest.approx(bias_line * 100, abs=1e-3)
+                          f"line=0.01 rout=1e-6 bias_line={bias_line}")
+    assert figures["bias_line_pct_per_v"] == pytest.approx(bias_line * 100, rel=2e-3)
 
 
 def test_psr_sweep_follows_the_output_capacitor(tmp_path):

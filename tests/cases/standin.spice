@@ -1,16 +1,14 @@
 * weldo stand-in for the tests of the bench measurements
-* VOUT = 3 VREF + line*(VIN - 3.3) - rout*ILOAD, VREF sunk by iref in proportion to VIN up to 3.0 V, VIN loaded by iq
-* VBIAS carries ibias*(1 + bias_line*(VIN - 3.3)) from VIN, in place of a bias branch
+* VOUT = 3 VREF + line*(VIN - 3.3) - rout*ILOAD, VIN loaded by iq
+* VREF sunk by iref in proportion to VIN up to 3.0 V, times 1 + bias_line*(VIN - 3.3)
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
 + WIN_LO_OK WIN_HI_OK ILIM_OK
-.param line=0 rout=0.5 iq=95u iref=100n ibias=0 bias_line=0
+.param line=0 rout=0.5 iq=95u iref=100n bias_line=0
 B1 INNER VSS V=3*V(VREF) + line*(V(VIN) - 3.3)
 R1 INNER VOUT {rout}
 I1 VIN VSS {iq}
-B2 VREF VSS I=iref*min(V(VIN)/3.0, 1)
-VBIAS VIN BIAS 0
-B3 BIAS VSS I=ibias*(1 + bias_line*(V(VIN) - 3.3))
+B2 VREF VSS I=iref*min(V(VIN)/3.0, 1)*(1 + bias_line*(V(VIN) - 3.3))
 R2 VDDD VSS 1meg
 R3 VWLO VSS 1meg
 R4 VWHI VSS 1meg
