@@ -350,10 +350,10 @@ Electrical characteristics
 Every figure below was made by ``signoff run signoff/weldo.toml`` inside
 ``.ci/run``, in a fresh clone of the project with an empty HOME, and is the
 worst over the corners that the row runs at. "Extracted core" means that
-weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
+weldo_bias, weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
 extracted with capacitance, and the other blocks from their schematics with
 estimated wire loads (signoff's own table calls this "on the schematic",
-because five blocks have no layout). "Model" means model/weldo.py fed by block runs of
+because four blocks have no layout). "Model" means model/weldo.py fed by block runs of
 the extracted core at the same corner. Noise figures come from ``.noise``.
 
 .. list-table::

@@ -41,7 +41,7 @@ its limit, its worst figure, the corner where it falls and whether it comes
 from the model, the transistors or the routed sequencer. Its figures come
 from the whole run `signoff run signoff/weldo.toml` that `.ci/run` makes in a
 fresh clone with an empty HOME, which ends in SIGNOFF PASS with every row
-met. weldo_ea, weldo_divider and weldo_pass are drawn, and every bench
+met. weldo_bias, weldo_ea, weldo_divider and weldo_pass are drawn, and every bench
 simulates their extraction (capacitance only). The other blocks are
 schematics with estimated wire loads.
 
@@ -107,7 +107,7 @@ make function    # the main job: the whole circuit with a toggling load at the t
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA at every corner, with its five largest sources; not run in CI
-make layout      # weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/
+make layout      # weldo_bias, weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/
 make flow        # weldo_seq through OpenROAD into build/flow/, with its route and slack figures
 make layout_plots  # the pictures of the drawn cells in doc/plots/
 make plots       # the datasheet's plots at tt in doc/plots/ (model PSR and noise, transients); not run in CI
@@ -132,7 +132,7 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
 | benches/ | one ngspice deck a bench, and the shared fixture |
-| layout/ | the Magic scripts of weldo_ea, weldo_divider and weldo_pass, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
+| layout/ | the Magic scripts of weldo_bias, weldo_ea, weldo_divider and weldo_pass, their shared drawing primitives, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), the locked limits and the pending list |
 | model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
 | doc/ | the datasheet, design review, design notes, the plot script and the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) |
