@@ -240,7 +240,7 @@ set s2 [mos sg13_hv_pmos $fw $l 1 {ST1 ST} VSS VIN]
 lassign [finger XMS3] fw l nf
 set s3 [mos sg13_hv_nmos $fw $l 1 {ST VSS} NB VSS]
 lassign [finger XMS4] fw l nf
-set s45 [mos sg13_hv_nmos $fw $l 2 {NB PC NBF} {ST ST} VSS]
+set s45 [mos sg13_hv_nmos $fw $l 2 {NBF PC NB} {ST ST} VSS]
 lassign $size(XCST) w l
 set cst [covered $w $l ST VSS [list $s3 $s45]]
 lassign [finger XMO6] fw l nf
@@ -255,21 +255,65 @@ lassign $size(XRF) w l n
 set rf [bank rhigh $w $l $n NB NBF]
 
 # rows from the bottom up: resistors and the kick, the NB row, the cascodes, the p side
+# XRP sits in the p side's row, which keeps PG and PC out of the channel above the resistors
 set rows [list \
-    [list $rb $rn $rf $rp $cst $o6] \
+    [list $rb $rn $rf $cst $o6] \
     [list $n2a $array $n2b] \
     [list $c2 $nc1 $nc2 $c1] \
     [list $c3 $c4 $c5] \
-    [list $s1 $s2 $pc1 $pair $pc2]]
+    [list $s1 $s2 $pc1 $pair $pc2 $rp]]
 
 # trunks on Metal5 left of the rows, with tracks in each channel in the same order
-# VSS runs innermost, where the filter capacitor's bottom plate meets it, and NBF outermost,
-# where the top plate's TopMetal1 lands on it clear of the other trunks
-set trunkorder {VSS NB NC PC PG RS NA1 NA2 ST VIN O1 O2 O3 O4 O5 NBF}
+# VSS runs innermost, where the filter capacitor's bottom plate meets it, and NBF next,
+# where the top plate's TopMetal1 lands on it
+# the quiet core nets keep to the VSS side and the nets that follow VIN to the outside, behind VIN:
+# the multiplier's loop gain is near one, so a few fF from VIN's side into NB or NC costs PSR,
+# and so does capacitance from PC to VSS, which keeps PC from following VIN through XRP
+set trunkorder {VSS NBF NB NC NA1 NA2 RS VREF O1 O2 O3 O4 O5
+    IB_EA IB_DRV IB_ILIM IB_WIN IB_START ST VIN PC PG PA1 PA2 ST1}
+set quiet {NBF NB NC NA1 NA2 RS VREF}
+set loud {VIN PC PG PA1 PA2 ST1}
 set ports {VIN VSS VREF IB_EA IB_DRV IB_ILIM IB_WIN IB_START}
 
 cellname rename (UNNAMED) weldo_bias
 load weldo_bias
+
+# shield tracks in a channel: VIN inside the first net that follows it, where others share the channel,
+# and VSS outside the last quiet net, where ST or a net that follows VIN would be next
+# ST sits between the two, since at rest it is held near VSS and would load PC as VSS does
+# an above channel that ends on a quiet net is closed with VSS too, since the next row's channel
+# below ends on the nets that follow VIN
+proc shielded {nets side} {
+    global quiet loud
+    set first -1
+    set last -1
+    set others 0
+    set k 0
+    foreach net $nets {
+        if {$net in $loud} {
+            if {$first < 0} {
+                set first $k
+            }
+        } else {
+            incr others
+        }
+        if {$net in $quiet} {
+            set last $k
+        }
+        incr k
+    }
+    if {$first >= 0 && $others && "VIN" ni $nets} {
+        set nets [linsert $nets $first "VIN shield"]
+    }
+    set next [lindex $nets [expr {$last + 1}]]
+    if {$last >= 0 && ($next eq "ST" || $next in $loud || $next eq "VIN shield")} {
+        set nets [linsert $nets [expr {$last + 1}] "VSS shield"]
+    }
+    if {$side eq "above" && [lindex $nets end] in $quiet} {
+        lappend nets "VSS shield"
+    }
+    return $nets
+}
 
 proc order {nets} {
     global trunkorder
@@ -298,6 +342,7 @@ set axis [expr {$left + $widest / 2}]
 set y 0.0
 set channels {}
 set rowspan {}
+set shieldy [dict create]
 foreach row $rows {
     set hh 0
     set width [expr {-$devgap}]
@@ -309,8 +354,8 @@ foreach row $rows {
         set below [concat $below [lindex $item 2]]
         set above [concat $above [lindex $item 3]]
     }
-    set below [order $below]
-    set above [order $above]
+    set below [shielded [order $below] below]
+    set above [shielded [order $above] above]
     set bottom [expr {$y + $rowgap}]
     set yc [expr {$bottom + [llength $below] * $track + 0.6 + $hh}]
 
@@ -322,14 +367,26 @@ foreach row $rows {
         set x [expr {$x + $width + $devgap}]
     }
     set k 0
-    foreach net $below {
-        dict set tracky $net [llength $channels] [expr {$yc - $hh - 0.6 - $k * $track}]
+    foreach entry $below {
+        set yt [expr {$yc - $hh - 0.6 - $k * $track}]
+        lassign $entry net shield
+        if {$shield eq ""} {
+            dict set tracky $net [llength $channels] $yt
+        } else {
+            dict lappend shieldy $net [list [llength $channels] $yt]
+        }
         incr k
     }
     lappend channels [list below $taps]
     set k 0
-    foreach net $above {
-        dict set tracky $net [llength $channels] [expr {$yc + $hh + 0.6 + $k * $track}]
+    foreach entry $above {
+        set yt [expr {$yc + $hh + 0.6 + $k * $track}]
+        lassign $entry net shield
+        if {$shield eq ""} {
+            dict set tracky $net [llength $channels] $yt
+        } else {
+            dict lappend shieldy $net [list [llength $channels] $yt]
+        }
         incr k
     }
     lappend channels [list above $taps]
@@ -337,17 +394,22 @@ foreach row $rows {
     lappend rowspan [list $bottom $y]
 }
 
-# trunks for nets in more than one channel
+# trunks for nets in more than one channel, shields counted
 set trunkx [dict create]
 set k 0
 foreach net $trunkorder {
-    if {[dict exists $tracky $net] && [dict size [dict get $tracky $net]] > 1} {
+    set n [expr {[dict exists $tracky $net] ? [dict size [dict get $tracky $net]] : 0}]
+    if {[dict exists $shieldy $net]} {
+        incr n [llength [dict get $shieldy $net]]
+    }
+    if {$n > 1} {
         dict set trunkx $net [expr {-1.0 - $k * $trunkpitch}]
         incr k
     }
 }
 
 # stubs and tracks
+set reach [dict create]
 dict for {net bychannel} $tracky {
     dict for {c yt} $bychannel {
         lassign [lindex $channels $c] side taps
@@ -367,11 +429,27 @@ dict for {net bychannel} $tracky {
         set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.15, [tcl::mathfunc::max {*}$xs] - 0.4)}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.8)}]
         rect $layer $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+        if {![dict exists $reach $c] || [dict get $reach $c] < $x2} {
+            dict set reach $c $x2
+        }
+    }
+}
+
+# shields from their trunk to the channel's far end
+dict for {net list} $shieldy {
+    set xt [dict get $trunkx $net]
+    foreach shield $list {
+        lassign $shield c yt
+        set layer [expr {[lindex $channels $c 0] eq "below" ? "metal4" : "metal3"}]
+        vias $xt $yt [expr {$layer eq "metal3" ? 3 : 4}] 5
+        rect $layer [expr {$xt - 0.15}] [expr {$yt - 0.15}] [dict get $reach $c] [expr {$yt + 0.15}]
+        dict set tracky $net shield$c $yt
     }
 }
 
 # filter capacitor over the NB row and the cascodes, clear of the trunks
 # the bottom plate meets the VSS trunk on Metal5, and the top plate the NBF trunk on TopMetal1
+# the TopVia1 pad on the NBF trunk clears the trunks either side by 0.24 um
 lassign $size(XCF) w l
 set capx [expr {$w / 2.0 + 0.6}]
 set capy [expr {[lindex $rowspan 1 0] + $l / 2.0 + 0.6}]
@@ -382,9 +460,8 @@ rect metal5 [expr {$xt - 0.15}] [expr {$ys - 1}] 0.6 [expr {$ys + 1}]
 dict set tracky VSS cap $ys
 set xt [dict get $trunkx NBF]
 set ys [expr {$capy + $l / 4.0}]
-rect metal6 [expr {$xt - 1.35}] [expr {$ys - 1}] $capx [expr {$ys + 1}]
-rect metal5 [expr {$xt - 0.85}] [expr {$ys - 0.5}] [expr {$xt + 0.15}] [expr {$ys + 0.5}]
-square via5 [expr {$xt - 0.35}] $ys 0.31
+rect metal6 [expr {$xt - 1}] [expr {$ys - 1}] $capx [expr {$ys + 1}]
+square via5 $xt $ys 0.31
 dict set tracky NBF cap $ys
 
 dict for {net xt} $trunkx {
