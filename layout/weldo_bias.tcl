@@ -435,6 +435,25 @@ dict for {net bychannel} $tracky {
     }
 }
 
+# VSS on Metal3 between close strips of a quiet net and a net that follows VIN, down to the VSS track
+# the start-up switches share PC between NB and NBF, whose stubs would otherwise run together to the channel
+for {set c 0} {$c < [llength $channels]} {incr c} {
+    lassign [lindex $channels $c] side taps
+    if {$side ne "below" || ![dict exists $tracky VSS $c]} continue
+    foreach a $taps {
+        lassign $a anet aside xa ya
+        if {$aside ne "below" || $anet ni $quiet} continue
+        foreach b $taps {
+            lassign $b bnet bside xb yb
+            if {$bside ne "below" || $bnet ni $loud || abs($xb - $xa) > 2} continue
+            set x [expr {($xa + $xb) / 2.0}]
+            set yt [dict get $tracky VSS $c]
+            rect metal3 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {min($ya, $yb)}]
+            vias $x $yt 3 4
+        }
+    }
+}
+
 # shields from their trunk to the channel's far end
 dict for {net list} $shieldy {
     set xt [dict get $trunkx $net]
