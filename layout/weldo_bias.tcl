@@ -33,19 +33,7 @@ set rowgap 1.5
 set trunkpitch 0.7
 set left 1.0
 
-proc finger {name} {
-    global size
-    lassign $size($name) w l nf
-    return [list [snap [expr {double($w) / $nf}]] $l $nf]
-}
 
-proc alternate {a b n} {
-    set nets {}
-    for {set k 0} {$k <= $n} {incr k} {
-        lappend nets [expr {$k % 2 ? $b : $a}]
-    }
-    return $nets
-}
 
 # an item is {width halfheight belownets abovenets call}; the call draws it at x y and returns its taps
 # a tap is {net side x y layer}, reached from its channel by a vertical stub on that layer
@@ -177,28 +165,6 @@ proc covereddraw {w l top bottom width items xc yc} {
     return $taps
 }
 
-# vertical stub from a tap to its track: Metal3 tracks above a row, Metal4 below
-proc stub {layer x y1 y2} {
-    set up [expr {$y2 > $y1 ? 1 : -1}]
-    switch $layer {
-        metal3 {
-            rect metal3 [expr {$x - 0.1}] [expr {$y1 - $up * 0.15}] [expr {$x + 0.1}] [expr {$y2 + $up * 0.15}]
-            vias $x $y2 3 4
-        }
-        metal2 {
-            rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y2 + $up * 0.15}]
-            vias $x $y2 2 3
-        }
-        metal5 {
-            rect metal5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y2 + $up * 0.5}]
-            vias $x $y2 3 5
-        }
-        metal6 {
-            rect metal6 [expr {$x - 1}] $y1 [expr {$x + 1}] [expr {$y2 + $up * 1}]
-            vias $x $y2 3 6
-        }
-    }
-}
 
 # multiplier, 8:1 on a common centroid: N2 in halves either side of the mirror array
 lassign [finger XMN2] fw l nf
@@ -327,6 +293,22 @@ proc order {nets} {
     }}} [lsort -unique $nets]]
 }
 
+# track heights of a channel's nets, and of its shield tracks apart
+proc tracks {entries channel first step} {
+    global tracky shieldy
+    set k 0
+    foreach entry $entries {
+        set yt [expr {$first + $k * $step}]
+        lassign $entry net shield
+        if {$shield eq ""} {
+            dict set tracky $net $channel $yt
+        } else {
+            dict lappend shieldy $net [list $channel $yt]
+        }
+        incr k
+    }
+}
+
 # rows centred on one axis
 set widest 0
 foreach row $rows {
@@ -366,29 +348,9 @@ foreach row $rows {
         set taps [concat $taps [{*}[lindex $item 4] [expr {$x + $width / 2}] $yc]]
         set x [expr {$x + $width + $devgap}]
     }
-    set k 0
-    foreach entry $below {
-        set yt [expr {$yc - $hh - 0.6 - $k * $track}]
-        lassign $entry net shield
-        if {$shield eq ""} {
-            dict set tracky $net [llength $channels] $yt
-        } else {
-            dict lappend shieldy $net [list [llength $channels] $yt]
-        }
-        incr k
-    }
+    tracks $below [llength $channels] [expr {$yc - $hh - 0.6}] [expr {-$track}]
     lappend channels [list below $taps]
-    set k 0
-    foreach entry $above {
-        set yt [expr {$yc + $hh + 0.6 + $k * $track}]
-        lassign $entry net shield
-        if {$shield eq ""} {
-            dict set tracky $net [llength $channels] $yt
-        } else {
-            dict lappend shieldy $net [list [llength $channels] $yt]
-        }
-        incr k
-    }
+    tracks $above [llength $channels] [expr {$yc + $hh + 0.6}] $track
     lappend channels [list above $taps]
     set y [expr {$yc + $hh + 0.6 + ([llength $above] - 1) * $track}]
     lappend rowspan [list $bottom $y]

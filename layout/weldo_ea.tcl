@@ -35,21 +35,7 @@ set trunkpitch 0.7
 set segpitch 1.4
 set left 1.0
 
-# finger width, length and fingers of a netlist device
-# the finger width is kept on the 5 nm grid, which LVS sees as under 0.1 % of the total
-proc finger {name} {
-    global size
-    lassign $size($name) w l nf
-    return [list [snap [expr {double($w) / $nf}]] $l $nf]
-}
 
-proc alternate {a b n} {
-    set nets {}
-    for {set k 0} {$k <= $n} {incr k} {
-        lappend nets [expr {$k % 2 ? $b : $a}]
-    }
-    return $nets
-}
 
 # an item is {width halfheight belownets abovenets call}; the call draws it at x y and returns its taps
 # a tap is {net side x y layer}, reached from its channel by a vertical stub on that layer
@@ -193,28 +179,6 @@ proc covereddraw {w l top bottom width items xc yc} {
     return $taps
 }
 
-# vertical stub from a tap to its track: Metal3 tracks above a row, Metal4 below
-proc stub {layer x y1 y2} {
-    set up [expr {$y2 > $y1 ? 1 : -1}]
-    switch $layer {
-        metal3 {
-            rect metal3 [expr {$x - 0.1}] [expr {$y1 - $up * 0.15}] [expr {$x + 0.1}] [expr {$y2 + $up * 0.15}]
-            vias $x $y2 3 4
-        }
-        metal2 {
-            rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] [expr {$y2 + $up * 0.15}]
-            vias $x $y2 2 3
-        }
-        metal5 {
-            rect metal5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$y2 + $up * 0.5}]
-            vias $x $y2 3 5
-        }
-        metal6 {
-            rect metal6 [expr {$x - 1}] $y1 [expr {$x + 1}] [expr {$y2 + $up * 1}]
-            vias $x $y2 3 6
-        }
-    }
-}
 
 # stage 1 mirror, ABBA over shared sources with D1 at both ends and HOLD alone in the middle
 # it has no dummies: one beside a D1 end strip is a device from D1 to VSS, which LVS keeps
