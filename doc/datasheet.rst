@@ -748,7 +748,9 @@ ABBA, and the long resistors are folded beside the devices they serve: XRG
 (20 segments) under the mirror, XRL (6 segments) beside stage 2 and XRF
 (10 segments) between the buffer's bias devices, with the filter capacitor
 over them. In weldo_bias the multiplier's 8:1 pair and the output sinks form
-one common-centroid array, and XRB has a dummy segment at each end. The
+one common-centroid array, XRB has a dummy segment at each end, and the
+nets that follow VIN run behind a VIN shield track, apart from NB, NC and
+the IB_DRV filter node. The
 divider's five units are interdigitated with dummies at both ends. Every N+
 area outside an n-well lies within 10.9 µm of a substrate tie (2.32 µm in
 weldo_ea, 2.44 µm in weldo_bias, 10.9 µm in weldo_pass).
@@ -771,7 +773,7 @@ and 16 mA/µm on TopMetal2.
    * - Cell
      - Area
    * - weldo_bias
-     - 11,643 µm²
+     - 13,474 µm²
    * - weldo_ea
      - 11,224 µm² (102.6 µm by 110 µm)
    * - weldo_divider

@@ -942,6 +942,21 @@ Metal2 area on narrow bias devices
    room broke the generator's own pSD enclosure (pSD.i, pSD.j) and was
    dropped.
 
+Supply coupling in the drawn bias
+   The first drawn bias ran NB, NC, PC and PG on neighbouring trunks and
+   tracks, with 37.7 fF from PC to NB and 33 fF from PC and PG to NC. The
+   multiplier's loop gain is near one, so at tt and 100 kHz NB carried
+   1.18 % of VIN's ripple (0.18 % with the schematic) and PSR fell to 54.4
+   and 53.0 dB at 1 and 20 mA. VSS shields alone raised PC's capacitance to
+   VSS to 87 fF, so PC no longer followed VIN and PSR gained only 3 dB. The
+   quiet nets (NBF, NB, NC, NA1, NA2, RS) now run on the VSS side, the nets
+   that follow VIN behind a VIN shield track, ST between the two groups, and
+   XRP in the PMOS row, so that every coupling between the groups is under
+   2 fF (6.8 fF in all). ``signoff sim signoff/weldo.toml psr --corner tt``
+   gives 64.0 and 61.5 dB, against 64.8 and 62.8 dB with only the bias as a
+   schematic. Gate-to-drain capacitance in the output cascodes still couples
+   each output to NC by about 1.4 fF.
+
 Bias settling read through VREF
    The startup bench reads the bias from the VREF pin's current, the VREF
    pull-down's copy of the bias. The larger input pair draws about 17 nA of
