@@ -501,9 +501,9 @@ a copy of the project, listed as a [[fault]] with the row that must fail.
        peak returns to about 1 A
      - hard_short_peak
    * - bias_filter_to_vin
-     - IB_DRV's gate filter capacitor returned to VIN instead of VSS, which
-       moves the model's alpha_vg from 0.028 to 20 at tt, 20 mA
-     - psr_20ma
+     - in the drawn bias, the top plate of IB_DRV's gate filter capacitor
+       wired to the VIN trunk instead of NBF
+     - LVS of weldo_bias
    * - divider_unit_length (signoff/weldo_divider.toml)
      - the divider units generated 290 um long instead of 300 um in the Magic
        script
@@ -956,6 +956,16 @@ Supply coupling in the drawn bias
    gives 64.0 and 61.5 dB, against 64.8 and 62.8 dB with only the bias as a
    schematic. Gate-to-drain capacitance in the output cascodes still couples
    each output to NC by about 1.4 fF.
+
+Bias fault on the schematic
+   bias_filter_to_vin first returned the filter capacitor to VIN in
+   netlist/weldo_bias.spice. Once weldo_bias was drawn its schematic was no
+   longer simulated, and the CI run gave "no item of spec:psr_20ma went from
+   pass to fail". The slip is now planted where the capacitor is wired, in
+   layout/weldo_bias.tcl, and LVS catches it. The same slip in the layout
+   lowers psr_20ma only to 53.6 to 55.0 dB, above the 45 dB limit
+   (``signoff sim signoff/weldo.toml psr`` on a patched copy), because the
+   drawn core's ripple is small, so the PSR row alone would not catch it.
 
 Bias settling read through VREF
    The startup bench reads the bias from the VREF pin's current, the VREF
