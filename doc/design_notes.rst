@@ -331,9 +331,9 @@ term, 1.7 to 2.2 mV from 1 to 20 mA, is below the load_regulation bench's
 2.89 mV from 0 to 20 mA, because the span below 1 mA and the moving IBUF
 share are left out. At 20 mA, the coupling at VG (gm alpha = 4.1 mS at tt)
 outweighs the drain conductance (2.7 mS). With IB_DRV's filter capacitor
-returned to VIN (the planted fault bias_filter_to_vin), alpha_vg rises to 20
-and the model gives 15.4 / 10.0 dB against 16.1 / 14.2 dB on the
-transistors, so the rows psr_1ma and psr_20ma fail.
+returned to VIN in the bias's schematic (the first form of the planted fault
+bias_filter_to_vin), alpha_vg rose to 20 and the model gave 15.4 / 10.0 dB
+against 16.1 / 14.2 dB on the transistors.
 
 Sequencer flow
 --------------
