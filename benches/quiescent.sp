@@ -6,7 +6,8 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 xc vout 0 cpart c=1u
 .control
 save v(vout) v(vref) i(vref) i(vsup)
-tran 0.1u 2.01m
+* 1 us only caps the step, the truncation-error control sets it on the ramp
+tran 1u 2.01m
 meas tran vend find v(vout) at=2.0m
 meas tran vref0 find v(vref) at=2.0m
 meas tran iref0 find i(vref) at=2.0m

@@ -49,7 +49,8 @@ rte test_en_drv test_en 100
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
-tran 20n 360u
+* 100 ns only caps the step in the quiet spans, the truncation-error control sets it at every edge
+tran 100n 360u
 meas tran vstart find v(vout) at=2u
 meas tran vref0 find v(vref) at=2u
 meas tran iref0 find i(vref) at=2u
