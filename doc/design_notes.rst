@@ -967,6 +967,18 @@ Bias fault on the schematic
    (``signoff sim signoff/weldo.toml psr`` on a patched copy), because the
    drawn core's ripple is small, so the PSR row alone would not catch it.
 
+CI time with the drawn bias
+   With the redesigned amplifier and the drawn bias, the whole-circuit
+   configuration's spec check took 1495 s on 8 cores (885 s before), and the
+   whole CI would have run about 37 minutes. A status run at tt took 8.0 min
+   against 5.2 min before the redesign, and 6.4 min with only the bias from
+   its schematic. The status, startup and quiescent benches now cap their
+   time step at 100 ns, 0.5 us and 1 us instead of 20 ns, 0.1 us and 0.1 us,
+   because the truncation-error control already sets the step at every edge:
+   the status word, the start-up figures (within 0.03 us) and the quiescent
+   current came out the same, and those runs took 30 %, 64 % and 84 % less
+   time. The tests run beside the sign-off, whose tails leave cores idle.
+
 Bias settling read through VREF
    The startup bench reads the bias from the VREF pin's current, the VREF
    pull-down's copy of the bias. The larger input pair draws about 17 nA of
