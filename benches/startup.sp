@@ -13,8 +13,7 @@ xc vout 0 cpart c={cout}
 rload vout 0 {rload}
 .control
 save v(vout) v(vref) i(vref)
-* 0.5 us only caps the step, the truncation-error control sets it on the ramp
-tran 0.5u 1.01m
+tran 0.1u 1.01m
 meas tran vpeak max v(vout)
 meas tran vend find v(vout) at=1.01m
 meas tran vref0 find v(vref) at=1.01m

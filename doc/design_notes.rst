@@ -500,7 +500,7 @@ a copy of the project, listed as a [[fault]] with the row that must fail.
        copy's drain, as the copies beside it, so it never conducts and the
        peak returns to about 1 A
      - hard_short_peak
-   * - bias_filter_to_vin
+   * - bias_filter_to_vin (signoff/weldo_ea.toml)
      - in the drawn bias, the top plate of IB_DRV's gate filter capacitor
        wired to the VIN trunk instead of NBF
      - LVS of weldo_bias
@@ -962,7 +962,8 @@ Bias fault on the schematic
    netlist/weldo_bias.spice. Once weldo_bias was drawn its schematic was no
    longer simulated, and the CI run gave "no item of spec:psr_20ma went from
    pass to fail". The slip is now planted where the capacitor is wired, in
-   layout/weldo_bias.tcl, and LVS catches it. The same slip in the layout
+   layout/weldo_bias.tcl, and LVS in signoff/weldo_ea.toml, where the bias
+   is drawn, catches it (the whole-circuit configuration runs no LVS). The same slip in the layout
    lowers psr_20ma only to 53.6 to 55.0 dB, above the 45 dB limit
    (``signoff sim signoff/weldo.toml psr`` on a patched copy), because the
    drawn core's ripple is small, so the PSR row alone would not catch it.
@@ -972,12 +973,13 @@ CI time with the drawn bias
    configuration's spec check took 1495 s on 8 cores (885 s before), and the
    whole CI would have run about 37 minutes. A status run at tt took 8.0 min
    against 5.2 min before the redesign, and 6.4 min with only the bias from
-   its schematic. The status, startup and quiescent benches now cap their
-   time step at 100 ns, 0.5 us and 1 us instead of 20 ns, 0.1 us and 0.1 us,
-   because the truncation-error control already sets the step at every edge:
-   the status word, the start-up figures (within 0.03 us) and the quiescent
-   current came out the same, and those runs took 30 %, 64 % and 84 % less
-   time. The tests run beside the sign-off, whose tails leave cores idle.
+   its schematic. The status and quiescent benches now cap their time step
+   at 100 ns and 1 us instead of 20 ns and 0.1 us, because the
+   truncation-error control already sets the step at every edge: the status
+   word and the quiescent current came out the same, and those runs took
+   30 % and 84 % less time. A 0.5 us cap on the startup bench gave the same
+   figures at ss_cold but stopped with "timestep too small" at tt with
+   0.47 uF in CI, so that bench keeps 0.1 us. The tests run beside the sign-off, whose tails leave cores idle.
 
 Bias settling read through VREF
    The startup bench reads the bias from the VREF pin's current, the VREF
