@@ -10,7 +10,7 @@ weldo is a linear regulator for the core supply of a microcontroller. It runs
 from 3.0 to 3.6 V at VIN and holds VOUT at three times the 0.40 V reference at
 VREF, within ±30 mV of 1.20 V before trim, over line, load from 0 to 20 mA,
 −40 to 105 °C and mismatch. It is stable with an external ceramic capacitor
-of 0.47 to 1 µF and draws 92 µA with the test block off.
+of 0.47 to 1 µF and draws 96 µA with the test block off.
 
 The pass device is an hv NMOS source follower, so VOUT is a low-impedance
 node at every frequency and the output capacitor sets the loop's dominant
@@ -369,68 +369,68 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - VOUT − 1.20 V, mean + 3σ of 20 samples, VIN 3.0 and 3.6 V, 0 and
        20 mA, −40, 27 and 105 °C
      - ≤ 30 mV
-     - 12.82 mV
-     - ss_cold, −40 °C
+     - 7.66 mV
+     - ss_cold, 105 °C
      - extracted core
    * - output_error_low
      - as above, mean − 3σ
      - ≥ −30 mV
-     - −11.30 mV
-     - ff_hot, 105 °C
+     - −10.97 mV
+     - ff_hot, −40 °C
      - extracted core
    * - output_error_high_stretch, output_error_low_stretch
      - as above
      - ±15 mV (stretch)
-     - 12.82, −11.30 mV
+     - 7.66, −10.97 mV
      - ss_cold, ff_hot
      - extracted core
    * - load_regulation
      - VOUT change from 0 to 20 mA, VIN 3.0 V
      - ≤ 15 mV
-     - 2.89 mV
-     - ss_cold
+     - 5.45 mV
+     - ff_hot
      - extracted core
    * - psr_1ma
      - 100 kHz, 1 mA, 1 µF
      - ≥ 45 dB
-     - 68.12 dB
+     - 60.23 dB
      - ff_hot
      - extracted core
    * - psr_20ma
      - 100 kHz, 20 mA, 1 µF
      - ≥ 45 dB
-     - 62.32 dB
-     - ss_cold
+     - 58.49 dB
+     - ff_hot
      - extracted core
    * - psr_1ma_stretch, psr_20ma_stretch
      - as above
      - ≥ 60 dB (stretch)
-     - 68.12, 62.32 dB
-     - ff_hot, ss_cold
+     - 60.23, 58.49 dB (20 mA misses)
+     - ff_hot
      - extracted core
    * - undershoot
      - load step 0.1 to 20 mA in 1 µs, 1 µF
      - ≤ 80 mV
-     - 3.96 mV
-     - ss_cold
+     - 5.77 mV
+     - ff_hot
      - extracted core
    * - short_circuit
      - VOUT shorted outside the IP
      - 30 to 60 mA
-     - 36.52 to 43.18 mA
+     - 36.54 to 43.19 mA
      - ss_cold, ff_hot
      - extracted core
    * - short_circuit_3sigma
      - as above, mean ± 3σ of 20 samples
      - 30 to 60 mA
-     - 34.12 to 45.82 mA
+     - 34.11 to 45.06 mA
      - ss_cold, ff_hot
      - extracted core
    * - ilim_stable
      - peak-to-peak short-circuit current over its mean, settled
      - ≤ 10 %
      - 0.00003 %
-     - ss_cold
+     - tt
      - extracted core
    * - status_accepts_1v20
      - status word with VREF set for VOUT = 1.20 V, sequencer through
@@ -448,13 +448,13 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - quiescent
      - VIN current 2 ms after the ramp, no load, test block off
      - ≤ 120 µA
-     - 91.9 µA
+     - 96.4 µA
      - tt
      - extracted core
    * - phase_margin
      - loop opened at the divider, 0.47 and 1 µF, 0, 1, 5 and 20 mA
      - ≥ 45°
-     - 70.8°
+     - 67.2°
      - tt, 0.47 µF, 20 mA
      - extracted core
    * - startup_overshoot
@@ -479,41 +479,41 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - largest VOUT deviation, load toggling 2 to 18 mA at 1 MHz, ripple
        on VIN
      - ≤ 30 mV
-     - 1.43 mV
+     - 4.95 mV
      - tt
      - extracted core
    * - function
      - as above, every corner
      - ≤ 30 mV
-     - 4.07 mV
-     - ff_hot
+     - 4.95 mV
+     - tt
      - extracted core
    * - model_psr_agreement
      - model PSR at 100 kHz against the transistors, larger difference at
        1 and 20 mA
      - ≤ 3 dB
-     - 0.082 dB
+     - 0.098 dB
      - ff_hot
      - model and extracted core
    * - hard_short_peak
      - highest VIN current, averaged over 50 ns, after a 10 mΩ short of
        VOUT outside the IP, 0 and 20 mA, 0.47 and 1 µF
      - ≤ 150 mA
-     - 108.1 mA
+     - 107.5 mA
      - ss_cold, 0.47 µF, 20 mA
      - extracted core
    * - hard_short_excess
      - time that average stays above 60 mA
      - ≤ 0.5 µs
-     - 0.339 µs
+     - 0.341 µs
      - ss_cold, 0.47 µF, 20 mA
      - extracted core
    * - fast_threshold_ratio
      - fast path's threshold over the settled limit of the same sample,
        mean ± 3σ of 20 samples
      - 1.05 to 1.16
-     - 1.069 to 1.144
-     - ss_cold, ff_hot
+     - 1.079 to 1.129
+     - tt, ff_hot
      - extracted core
    * - logic_bench
      - failed checks of the sequencer's self-checking testbench
@@ -547,8 +547,9 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - OpenROAD
 
 The drawn blocks are judged alone by their own configurations in the same
-run, after extraction, with 20 mismatch samples (weldo_ea and weldo_divider
-at tt, weldo_pass at every corner).
+run, after extraction, with 20 mismatch samples at every corner. The
+amplifier's offset bench closes weldo_ea around the drawn pass device and
+feeds it from the drawn weldo_bias.
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +561,12 @@ at tt, weldo_pass at every corner).
    * - signoff/weldo_ea.toml
      - ea_offset, input offset, mean ± 3σ
      - ±3.3 mV
-     - 2.97 mV
+     - −2.42 / +0.89 mV (ss_cold), −2.32 / +0.80 mV (tt), −1.93 / +1.25 mV
+       (ff_hot); with 100 samples −2.39 / +1.52 mV
+   * - signoff/weldo_ea.toml
+     - ea_area, bounding box of weldo_ea
+     - ≤ 15,000 µm²
+     - 11,224 µm²
    * - signoff/weldo_divider.toml
      - divider_ratio, ratio error, mean ± 3σ
      - ±0.17 %
@@ -639,39 +645,41 @@ These come from the model bench (``signoff sim signoff/weldo.toml model
      - ff_hot
      - Source
    * - Output noise, 10 Hz to 100 kHz, 1 / 20 mA
-     - 79.1 / 79.4 µV
-     - 70.6 / 71.8 µV
-     - 87.9 / 88.3 µV
+     - 43.1 / 44.2 µV
+     - 38.8 / 40.3 µV
+     - 48.0 / 49.2 µV
      - model, from .noise
    * - DC loop gain, 1 / 20 mA
-     - 41.5 / 42.2 dB
-     - 39.7 / 37.7 dB
-     - 41.3 / 42.3 dB
+     - 36.8 / 38.6 dB
+     - 37.1 / 38.2 dB
+     - 35.1 / 37.4 dB
      - model
    * - Amplifier gain VFB to VG, 1 / 20 mA
-     - 52.5 / 53.2 dB
-     - 50.7 / 48.7 dB
-     - 52.4 / 53.4 dB
+     - 47.8 / 49.6 dB
+     - 48.1 / 49.2 dB
+     - 46.2 / 48.5 dB
      - model
    * - Pass device gm, 1 / 20 mA
-     - 22.2 / 147 mS
+     - 22.1 / 147 mS
      - 25.0 / 158 mS
      - 19.1 / 132 mS
      - model
    * - Coupling VIN to VG at 100 kHz, 1 / 20 mA
-     - 0.021 / 0.028
-     - 0.019 / 0.027
-     - 0.030 / 0.041
+     - 0.032 / 0.042
+     - 0.026 / 0.034
+     - 0.052 / 0.067
      - model
    * - Input offset σ of stage 1
-     - 1.04 mV
-     - 1.07 mV
-     - 0.99 mV
+     - 0.43 mV
+     - 0.44 mV
+     - 0.41 mV
      - model
 
-The noise bench (``make noise``) gives 78.6 and 78.7 µV at tt from ``.noise``
-on the whole regulator, within 1 % of the model. Most of it is flicker noise
-of stage 1's input pair and mirror.
+The noise bench (``make noise``) gives 42.8 / 43.8 µV at tt, 38.6 / 39.9 µV
+at ss_cold and 47.6 / 48.6 µV at ff_hot from ``.noise`` on the whole
+regulator, within 1 % of the model. The input pair gives most of it, then the
+divider, the bias and the mirror, almost all of the pair's and mirror's
+share as flicker noise.
 
 Typical characteristics
 -----------------------

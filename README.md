@@ -47,28 +47,33 @@ schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 12.82, −11.30 mV | ss_cold −40 °C, ff_hot 105 °C |
-| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 2.89 mV | ss_cold |
-| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 68.12, 62.32 dB | ff_hot, ss_cold |
-| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 3.96 mV | ss_cold |
-| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.12 to 45.82 mA | ss_cold, ff_hot |
+| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 7.66, −10.97 mV | ss_cold 105 °C, ff_hot −40 °C |
+| load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 5.45 mV | ff_hot |
+| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 60.23, 58.49 dB | ff_hot |
+| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 5.77 mV | ff_hot |
+| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.11 to 45.06 mA | ss_cold, ff_hot |
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
-| quiescent (test block off) | ≤ 120 µA | 91.9 µA | tt |
-| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 70.8° | tt, 0.47 µF, 20 mA |
+| quiescent (test block off) | ≤ 120 µA | 96.4 µA | tt |
+| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 67.2° | tt, 0.47 µF, 20 mA |
 | startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.203 V, 3.12 mV, 14.0 µs | ss_cold |
-| function_typical, function | ≤ 30 mV | 1.43 mV (tt), 4.07 mV | ff_hot |
-| model_psr_agreement | ≤ 3 dB | 0.082 dB | ff_hot |
-| hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 108.1 mA, 0.339 µs | ss_cold, 20 mA |
-| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.069 to 1.144 | ss_cold, ff_hot |
+| function_typical, function | ≤ 30 mV | 4.95 mV (tt), 4.95 mV | tt |
+| model_psr_agreement | ≤ 3 dB | 0.098 dB | ff_hot |
+| hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 107.5 mA, 0.341 µs | ss_cold, 20 mA |
+| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.079 to 1.129 | tt, ff_hot |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
 
-Both stretch rows are met (±15 mV and 60 dB). The drawn blocks' own
-configurations end in SIGNOFF PASS: ea_offset 2.97 mV (±3.3 mV),
-divider_ratio −0.162 % (±0.17 %) and pass_ratio_error_pct −3.80 % (±8 %).
-Output noise from 10 Hz to 100 kHz is 71 to 88 µV rms (model bench, from
-.noise), set by stage 1's input pair and mirror, above the 50 µV aim of the
-design review. Anything still open is listed, with its reason, in
+The output error's stretch row (±15 mV) is met. The PSR stretch aim of
+60 dB is met at 1 mA (60.23 dB) and missed at 20 mA, ff_hot (58.49 dB): the
+redesigned amplifier's gain no longer rises at ff_hot, and the drawn bias
+couples a little supply ripple in. The stretch row gates nothing, and the
+miss is listed in `signoff/pending`. The drawn blocks' own configurations end
+in SIGNOFF PASS: ea_offset −2.42 to +1.25 mV over the three corners (±3.3 mV,
+20 samples; −2.39 to +1.52 mV with 100 samples), ea_area 11,224 µm²
+(≤ 15,000 µm²), divider_ratio −0.162 % (±0.17 %) and pass_ratio_error_pct
+−3.80 % (±8 %). Output noise from 10 Hz to 100 kHz is 38.6 to 48.6 µV rms
+over the corners at 1 and 20 mA (`make noise`, from .noise), under the 50 µV
+aim. Anything still open is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
 ## Sign-off
