@@ -39,15 +39,16 @@ Loop poles
 ----------
 
 ``signoff sim signoff/weldo.toml loop_gain --corner ss_cold`` prints the
-3 dB point of each stage with the loop closed at DC. With the drawn amplifier
-and divider extracted, n1 lies at 11.7 to 12.6 MHz, N2 at 16.8 to 20.1 MHz
-and VG at 13.1 to 25.4 MHz over 0.47 and 1 uF and 0 to 20 mA, against a
-crossover of 3.25 MHz at 0.47 uF and 20 mA and a phase margin of 77 to 90
-degrees. In the first-cut schematic n1 was at 14.1 MHz; the longer stage 1
-mirror (for offset) and the drawn wiring lowered it. The n1 and VG poles
-miss the 20 MHz target of the plan, and the margin is met with room. The divider's feed-forward
-capacitor (0.38 pF) is about twice the input pair's gate load, which keeps
-VFB/VOUT flat, so no separate VFB pole appears.
+3 dB point of each stage with the loop closed at DC. With the redesigned
+amplifier, the drawn cells extracted and every corner, 0.47 and 1 uF and 0 to
+20 mA (the CI run), n1 lies at 9.8 to 11.9 MHz, N2 at 17.9 to 25.2 MHz and VG
+at 12.7 to 25.2 MHz, against a crossover of at most 3.0 MHz and a phase
+margin of 67.2 to 91.4 degrees. Before the redesign n1 lay at 11.7 to
+12.6 MHz with a crossover of 3.25 MHz and 70.8 degrees at worst. XRG holds
+stage 1's gain to 24 to 28 dB, so the larger pair and mirror do not raise the
+crossover. The divider's feed-forward capacitor (0.38 pF) stays as it was;
+scaled with the larger pair's gate load it lifted the divider's gain above
+its pole and cost margin.
 
 Bias
 ----
