@@ -460,20 +460,20 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - startup_overshoot
      - 10 µs VIN ramp, 0.47 and 1 µF
      - ≤ 1.30 V
-     - 1.203 V
-     - ss_cold, 1 µF
+     - 1.201 V
+     - ff_hot, 1 µF
      - extracted core
    * - startup_settles
      - VOUT error 1 ms after the ramp
      - ≤ 30 mV
-     - 3.12 mV
-     - ss_cold, 0.47 µF
+     - 1.50 mV
+     - ff_hot, 1 µF
      - extracted core
    * - bias_startup
      - bias current within 10 % of its final value
      - ≤ 20 µs
-     - 14.0 µs
-     - ss_cold
+     - 17.1 µs
+     - ff_hot
      - extracted core
    * - function_typical
      - largest VOUT deviation, load toggling 2 to 18 mA at 1 MHz, ripple
@@ -561,8 +561,9 @@ feeds it from the drawn weldo_bias.
    * - signoff/weldo_ea.toml
      - ea_offset, input offset, mean ± 3σ
      - ±3.3 mV
-     - −2.42 / +0.89 mV (ss_cold), −2.32 / +0.80 mV (tt), −1.93 / +1.25 mV
-       (ff_hot); with 100 samples −2.39 / +1.52 mV
+     - −2.22 / +0.68 mV (ss_cold), −2.19 / +0.62 mV (tt), −1.80 / +1.03 mV
+       (ff_hot); with 100 samples, before the bias's shield routing,
+       −2.39 / +1.52 mV
    * - signoff/weldo_ea.toml
      - ea_area, bounding box of weldo_ea
      - ≤ 15,000 µm²

@@ -299,8 +299,8 @@ bench, row or run that covers the fault in this project.
        beside the load's current, so HOLD follows D1 at every corner. The
        pair and mirror are those of DR-22. weldo_bias is drawn so that the
        block's configuration can judge the row on layouts alone.
-     - ea_offset, 20 samples at every corner (-2.32/+0.80, -2.42/+0.89 and
-       -1.93/+1.25 mV at tt, ss_cold and ff_hot); once outside CI with 100
-       samples, ``signoff sim signoff/weldo_ea.toml ea_offset --samples 100
+     - ea_offset, 20 samples at every corner (-2.19/+0.62, -2.22/+0.68 and
+       -1.80/+1.03 mV at tt, ss_cold and ff_hot, CI run); once outside CI with
+       100 samples, before the bias's shield routing, ``signoff sim signoff/weldo_ea.toml ea_offset --samples 100
        --corner tt,ss_cold,ff_hot`` (-2.32/+1.08, -2.39/+1.17 and
        -1.97/+1.52 mV)

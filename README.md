@@ -55,7 +55,7 @@ schematics with estimated wire loads.
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
 | quiescent (test block off) | ≤ 120 µA | 96.4 µA | tt |
 | phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 67.2° | tt, 0.47 µF, 20 mA |
-| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.203 V, 3.12 mV, 14.0 µs | ss_cold |
+| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.201 V, 1.50 mV, 17.1 µs | ff_hot |
 | function_typical, function | ≤ 30 mV | 4.95 mV (tt), 4.95 mV | tt |
 | model_psr_agreement | ≤ 3 dB | 0.098 dB | ff_hot |
 | hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 107.5 mA, 0.341 µs | ss_cold, 20 mA |
@@ -68,8 +68,9 @@ The output error's stretch row (±15 mV) is met. The PSR stretch aim of
 redesigned amplifier's gain no longer rises at ff_hot, and the drawn bias
 couples a little supply ripple in. The stretch row gates nothing, and the
 miss is listed in `signoff/pending`. The drawn blocks' own configurations end
-in SIGNOFF PASS: ea_offset −2.42 to +1.25 mV over the three corners (±3.3 mV,
-20 samples; −2.39 to +1.52 mV with 100 samples), ea_area 11,224 µm²
+in SIGNOFF PASS: ea_offset −2.22 to +1.03 mV over the three corners (±3.3 mV,
+20 samples; −2.39 to +1.52 mV with 100 samples, run before the bias's
+shield routing), ea_area 11,224 µm²
 (≤ 15,000 µm²), divider_ratio −0.162 % (±0.17 %) and pass_ratio_error_pct
 −3.80 % (±8 %). Output noise from 10 Hz to 100 kHz is 38.6 to 48.6 µV rms
 over the corners at 1 and 20 mA (`make noise`, from .noise), under the 50 µV
@@ -83,19 +84,15 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 1190 s on 8 cores in a fresh clone with an empty HOME, of
-which the whole-circuit configuration's spec check took 885 s, its
-planted faults 137 s and the project's 151 tests 119 s on
-`pytest -n auto`. The whole-circuit run uses about 100 CPU minutes
-(`time signoff run signoff/weldo.toml`: 97 CPU minutes and 14 minutes of
-wall time on 8 cores), so a 2-core machine needs roughly an hour. Since
-weldo_pass is drawn, every whole-circuit bench simulates its 150 extracted
-fingers, which made those runs 2 to 2.5 times slower. The slowest bench is
-status, whose nine runs took 236 to 270 s each inside that CI run (from
-each run folder's deck and log times under build/signoff/weldo/spec/status),
-because the sequencer runs through d_cosim for 360 µs of transient. Most of
-the tests' time goes to the guard tests that run the whole circuit with the
-pass device held off, and to the status stand-in.
+`.ci/run` took 1514 s on 8 cores in a fresh clone with an empty HOME, of
+which the whole-circuit configuration's spec check took 1254 s and its
+planted faults 192 s. The project's 151 tests (313 s on `pytest -n auto`)
+run beside the sign-off. Every whole-circuit bench simulates the extracted
+bias, amplifier, divider and pass device (150 pass fingers). The slowest
+bench is status, whose nine runs took up to 321 s each inside that CI run
+(from each run folder's deck and log times under
+build/signoff/weldo/spec/status), because the sequencer runs through d_cosim
+for 360 µs of transient. A 2-core machine needs roughly an hour and a half.
 
 ## Set-up and use
 
