@@ -2,7 +2,7 @@
 .param vout_v=1.2
 vsrc vs 0 {vout_v}
 rsrc vs vout 10
-xdut vout vfb 0 weldo_divider
+xdut vout vfb 0 trim0 trim1 trim2 trim3 trim4 weldo_divider
 * the pair's input gate
 cin vfb 0 5f
 .control

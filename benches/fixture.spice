@@ -26,3 +26,13 @@ R3 LOAD3 0 100
 R4 SHORT 0 100
 R5 TEST_EN 0 100
 .ends idle
+
+* trim code at VDDD levels, bit n of the two's-complement code on Tn
+.subckt trims T0 T1 T2 T3 T4 VDDD code=0
+.param unsigned={code + 32*(code < 0)}
+E0 T0 0 VDDD 0 {floor(unsigned/1) - 2*floor(unsigned/2)}
+E1 T1 0 VDDD 0 {floor(unsigned/2) - 2*floor(unsigned/4)}
+E2 T2 0 VDDD 0 {floor(unsigned/4) - 2*floor(unsigned/8)}
+E3 T3 0 VDDD 0 {floor(unsigned/8) - 2*floor(unsigned/16)}
+E4 T4 0 VDDD 0 {floor(unsigned/16) - 2*floor(unsigned/32)}
+.ends trims

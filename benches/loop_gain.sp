@@ -13,7 +13,7 @@ xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb weldo_core
 lbreak vout vdiv 1k
 cbreak vdiv vac 1
 vac vac 0 dc 0 ac 1
-xdiv vdiv vfb 0 weldo_divider
+xdiv vdiv vfb 0 trim0 trim1 trim2 trim3 trim4 weldo_divider
 xc vout 0 cpart c={cout}
 iload vout 0 {iload}
 .nodeset v(vout)=1.2 v(xcore.vg)=2.1 v(xcore.n2)=1.4 v(xcore.hold)=0.35

@@ -13,7 +13,7 @@ xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb weldo_core
 lbreak vout vdiv 1k
 cbreak vdiv vac 1
 vac vac 0 dc 0 ac 0
-xdiv vdiv vfb 0 weldo_divider
+xdiv vdiv vfb 0 trim0 trim1 trim2 trim3 trim4 weldo_divider
 
 * 1 F holds VOUT at ac ground, so that the amplifier and the coupling are seen without the pass device's output
 cground vout 0 1

@@ -1,10 +1,10 @@
 * weldo
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK
++ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 XCORE VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
 + WIN_LO_OK WIN_HI_OK ILIM_OK VFB weldo_core
-XDIV VOUT VFB VSS weldo_divider
+XDIV VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 weldo_divider
 XCW1 VFB VSS cparasitic c=10f
 .ends weldo
 

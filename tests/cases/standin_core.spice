@@ -16,7 +16,13 @@ I1 VREF VSS {iref}
 R3 VIN VSS 1meg
 .ends weldo_core
 
-.subckt weldo_divider VOUT VFB VSS
+.subckt weldo_divider VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 R1 VOUT VFB 80k
 R2 VFB VSS 40k
+* TRIM pins held low, as the divider's pull-downs do
+RTRIM0 TRIM0 VSS 1meg
+RTRIM1 TRIM1 VSS 1meg
+RTRIM2 TRIM2 VSS 1meg
+RTRIM3 TRIM3 VSS 1meg
+RTRIM4 TRIM4 VSS 1meg
 .ends weldo_divider

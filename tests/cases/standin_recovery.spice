@@ -3,7 +3,7 @@
 * the short switch's gate is the SHORT level through 100 kohm and 1 pF, a 220 ns edge from 10 to 90 %
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK
++ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 .param ilim=40m ripple=2m iref=100n
 XCORE VIN VSS VOUT VREF VDDD SHORT LOAD0 core ilim={ilim} ripple={ripple} iref={iref}
 R1 VWLO VSS 1meg
@@ -15,6 +15,12 @@ R6 TEST_EN VSS 1meg
 R7 WIN_LO_OK VSS 1meg
 R8 WIN_HI_OK VSS 1meg
 R9 ILIM_OK VSS 1meg
+* TRIM pins held low, as the divider's pull-downs do
+RTRIM0 TRIM0 VSS 1meg
+RTRIM1 TRIM1 VSS 1meg
+RTRIM2 TRIM2 VSS 1meg
+RTRIM3 TRIM3 VSS 1meg
+RTRIM4 TRIM4 VSS 1meg
 .ends weldo
 
 .subckt core VIN VSS VOUT VREF VDDD SHORT LOAD0 ilim=40m ripple=2m iref=100n
