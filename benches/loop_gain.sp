@@ -1,13 +1,14 @@
 * weldo loop gain
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param cout=1u iload=20m
+.param cout=1u iload=20m trim=0
 vsup vsup 0 {vdd}
 rsup vsup vin 0.2
 vref vrs 0 0.4
 rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
+xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
 xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb weldo_core
 * loop opened at the divider's input, where VOUT is milliohms and the divider 120 kohm
 lbreak vout vdiv 1k
@@ -21,7 +22,7 @@ iload vout 0 {iload}
 .control
 let r = vector(2)
 op
-let r[0] = v(vout) - 3*v(vref)
+let r[0] = 3*(v(vfb) - v(vref))
 let r[1] = -i(vref)
 echo "vout_start_v = $&v(vout)"
 ac dec 50 10 500meg

@@ -2,7 +2,9 @@
 .include benches/fixture.spice
 .include netlist/weldo.spice
 vsup vsup 0 dc {vdd} ac 1
+.param trim=0
 .include benches/board.spice
+xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
 xc vout 0 cpart c=1u
 iload vout 0 1m
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
@@ -10,7 +12,7 @@ iload vout 0 1m
 .control
 let r = vector(13)
 op
-let r[0] = v(vout) - 3*v(vref)
+let r[0] = 3*(v(xdut.vfb) - v(vref))
 let r[1] = -i(vref)
 let r[12] = v(vsup)
 echo "vout_start_v = $&v(vout)"
@@ -32,7 +34,7 @@ alter vsup dc = $&vnominal
 
 alter iload dc = 20m
 op
-let r[3] = v(vout) - 3*v(vref)
+let r[3] = 3*(v(xdut.vfb) - v(vref))
 ac lin 1 100k 100k
 let r[4] = mag(v(vout)/v(vin))
 let r[5] = mag(v(xdut.xcore.n2)/v(vin))

@@ -1,30 +1,37 @@
 * weldo start-up
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param cout=1u rref=1k rload=1g
+.param cout=1u rref=1k rload=1g trim=0 vref_scale=1
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vin 0.2
-vref vrs 0 0.4
+* pad and package on VIN; without them the bias kick's onset near 1 V, or VOUT's rise, stopped some runs with timestep too small
+cvin vin 0 10p
+* vref_scale sets VREF so that VOUT targets 1.20 V at a trimmed code
+vref vrs 0 {0.4*vref_scale}
+vscale scale 0 {vref_scale}
 rref vrs vref {rref}
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
+xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
 xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il trim0 trim1 trim2 trim3 trim4 weldo
 xc vout 0 cpart c={cout}
 rload vout 0 {rload}
 .control
-save v(vout) v(vref) i(vref)
+save v(vout) v(vref) i(vref) v(scale)
 tran 0.1u 1.01m
 meas tran vpeak max v(vout)
 meas tran vend find v(vout) at=1.01m
 meas tran vref0 find v(vref) at=1.01m
 meas tran iref0 find i(vref) at=1.01m
+meas tran scale0 find v(scale) at=1.01m
+let target = 3*vref0/scale0
 let ib = -i(vref)
 let ib90 = -0.9*iref0
 meas tran tbias when ib=ib90 cross=1
 meas tran trise when v(vout)=1.17 rise=1
 echo "vout_start_v = $&vend"
-if (abs(vend - 3*vref0) lt 0.03) and (-iref0 gt 50n)
-  let err = abs(vend - 3*vref0)*1000
+if (abs(vend - target) lt 0.03) and (-iref0 gt 50n)
+  let err = abs(vend - target)*1000
   let tb = tbias*1e6
   let tr = trise*1e6
   echo "vout_peak_v = $&vpeak"

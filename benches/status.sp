@@ -1,14 +1,17 @@
 * weldo status word
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param vout_target=1.2 cout=1u
+.param vout_target=1.2 cout=1u trim=0 vref_scale=1
 vsup vsup 0 {vdd}
 rsup vsup vin 0.2
-vref vrs 0 {vout_target/3}
+* vref_scale sets VREF so that VOUT targets vout_target at a trimmed code
+vref vrs 0 {vout_target/3*vref_scale}
+vscale scale 0 {vref_scale}
 rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
 xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short test_en lo hi il trim0 trim1 trim2 trim3 trim4 weldo
 xc vout 0 cpart c={cout}
+xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
 
 * tester clock, reset and start
 vclk clk_src 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
@@ -48,12 +51,13 @@ rte test_en_drv test_en 100
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.1 v(xdut.xcore.n2)=1.4 v(xdut.xcore.hold)=0.35
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
-save v(vout) v(vref) i(vref) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
+save v(vout) v(vref) i(vref) v(scale) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
 * 100 ns only caps the step in the quiet spans, the truncation-error control sets it at every edge
 tran 100n 360u
 meas tran vstart find v(vout) at=2u
 meas tran vref0 find v(vref) at=2u
 meas tran iref0 find i(vref) at=2u
+meas tran scale0 find v(scale) at=2u
 meas tran vlogic find v(vddd) at=355u
 let code = vector(8)
 let k = 0
@@ -67,7 +71,7 @@ echo "vout_start_v = $&vstart"
 echo "status_word = $&word"
 let dn = code[7]
 echo "done = $&dn"
-if (abs(vstart - 3*vref0) lt 0.03) and (-iref0 gt 50n) and (dn eq 1)
+if (abs(vstart - 3*vref0/scale0) lt 0.03) and (-iref0 gt 50n) and (dn eq 1)
   let acc = word eq 127
   let rej = word ne 127
   echo "accepted = $&acc"

@@ -7,6 +7,8 @@
 .param line=0 rout=0.5 iq=95u iref=100n bias_line=0
 B1 INNER VSS V=3*V(VREF) + line*(V(VIN) - 3.3)
 R1 INNER VOUT {rout}
+* the feedback node the benches guard on, a third of VOUT
+B3 VFB VSS V=V(VOUT)/3
 I1 VIN VSS {iq}
 B2 VREF VSS I=iref*min(V(VIN)/3.0, 1)*(1 + bias_line*(V(VIN) - 3.3))
 R2 VDDD VSS 1meg
