@@ -1,7 +1,7 @@
 * weldo start-up
 .include benches/fixture.spice
 .include netlist/weldo.spice
-.param cout=1u rref=1k rload=1g trim=0 vref_scale=1
+.param cout=1u rref=1k rload=1g trim=0 vref_scale=1 tend=1.01m
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vin 0.2
 * pad and package on VIN; without them the bias kick's onset near 1 V, or VOUT's rise, stopped some runs with timestep too small
@@ -9,6 +9,7 @@ cvin vin 0 10p
 * vref_scale sets VREF so that VOUT targets 1.20 V at a trimmed code
 vref vrs 0 {0.4*vref_scale}
 vscale scale 0 {vref_scale}
+vtend tend 0 {tend}
 rref vrs vref {rref}
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
@@ -17,13 +18,17 @@ xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il trim0 trim1 trim2
 xc vout 0 cpart c={cout}
 rload vout 0 {rload}
 .control
+* the run's length from tend, read at VIN = 0
+op
+let stop = v(tend)
+set stop = "$&stop"
 save v(vout) v(vref) i(vref) v(scale)
-tran 0.1u 1.01m
+tran 0.1u $stop
 meas tran vpeak max v(vout)
-meas tran vend find v(vout) at=1.01m
-meas tran vref0 find v(vref) at=1.01m
-meas tran iref0 find i(vref) at=1.01m
-meas tran scale0 find v(scale) at=1.01m
+meas tran vend find v(vout) at=$stop
+meas tran vref0 find v(vref) at=$stop
+meas tran iref0 find i(vref) at=$stop
+meas tran scale0 find v(scale) at=$stop
 let target = 3*vref0/scale0
 let ib = -i(vref)
 let ib90 = -0.9*iref0

@@ -9,7 +9,9 @@ Description
 weldo is a linear regulator for the core supply of a microcontroller. It runs
 from 3.0 to 3.6 V at VIN and holds VOUT at three times the 0.40 V reference at
 VREF, within ±30 mV of 1.20 V before trim, over line, load from 0 to 20 mA,
-−40 to 105 °C and mismatch. It is stable with an external ceramic capacitor
+−40 to 105 °C and mismatch. A five-bit trim code TRIM[4:0] moves the
+divider's tap in steps of about 0.22 % and brings VOUT within ±6 mV after a
+trim at 27 °C. It is stable with an external ceramic capacitor
 of 0.47 to 1 µF and draws 96 µA with the test block off.
 
 The pass device is an hv NMOS source follower, so VOUT is a low-impedance
@@ -40,6 +42,7 @@ Block diagram
           │ IB_*         │ n1   │ pull-down     │                    │
           ▼          weldo_ea stage 1     HOLD ◄─ weldo_startup       ▼
     VREF ──────────► lv PMOS pair (runs from VOUT) ◄─ VFB ◄─ weldo_divider ◄─ VOUT ─► load, COUT
+                                                             ▲ TRIM[4:0]
                                                                              │
     VWLO, VWHI ──► weldo_window ── WIN_LO_OK, WIN_HI_OK, ILIM_OK ──┐   weldo_testload
                      ▲ TEST_EN                                     ▼     ▲ LOAD[3:0], SHORT
@@ -63,8 +66,10 @@ Block diagram
      - VOUT, VIN
      - 70 µA
    * - weldo_divider
-     - three equal 40 kΩ rppd units with end dummies, feed-forward capacitor
-       across the upper arm
+     - rppd string of three 40 kΩ arm units and 45 step units with 32 taps,
+       a 32-to-1 lv switch tree to VFB with its decoder on VOUT, a 7.6 MΩ
+       rhigh bleed from the nominal tap, feed-forward capacitor across the
+       upper arm
      - VOUT
      - 10 µA
    * - weldo_pass
@@ -126,6 +131,12 @@ Pins
      - supply
      - 1.08 to 1.32 V
      - sequencer, flag outputs and switch drivers, never tied to VOUT
+   * - TRIM[4:0]
+     - input
+     - VDDD logic
+     - two's-complement output trim, positive codes raise VOUT, pulled down
+       inside (about 1 µA from a driven pin), so an open or unpowered input
+       reads 00000
    * - VWLO, VWHI
      - input
      - 1.17 V, 1.23 V
