@@ -481,6 +481,55 @@ output current where FAST passes 0.6 V. fast_threshold_ratio is that current
 over the settled limit of the same run, so both come from one mismatch
 sample.
 
+Trim DAC
+--------
+
+The divider is a string of rppd units from VOUT to VSS: one 40 kohm arm unit
+(2 um by 300 um) at the bottom, 45 step units of 7 um by 2.1 um (about 88
+ohm, 10 ohm of it in the two ends), and two arm units at the top. The 32
+taps TP0 to TP31 lie between the lowest 32 step units, and the fourteen step
+units above TP31 put TP15 on one third of VOUT with equal arm units
+(RL + 15 Rs = (3 RL + 45 Rs)/3). A step moves VOUT by Rs/(RL + 15 Rs),
+about 0.22 %. A short step unit of the arms' width would be almost all end
+resistance, whose sheet and temperature coefficients differ from the
+body's, so the step unit is wide and 2.1 um long and its ends stay near
+12 % of it. The string carries 9.98 uA at 1.20 V.
+
+The tree is five levels of lv NMOS switches (62 in all) from the taps to
+VFB, driven by two inverters a bit on VOUT. Tap k = 15 - c for the
+two's-complement code c, so the tree's select word is {D4, D3N, D2N, D1N,
+D0N}. The switches carry only the amplifier's gate current. The feed-forward
+capacitor goes from VOUT to TP15, where the string holds it, and a 7.6 Mohm
+rhigh bleed (seven 1.09 Mohm units) ties TP15 to VFB for the time that the
+switches are dark.
+
+Divider alone at tt without mismatch, VOUT forced to 1.20 V (a code sweep of
+weldo_divider with the bits from B-sources, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - VOUT change
+     - Without the bleed
+   * - -16
+     - -3.383 %
+     - -3.384 %
+   * - 0
+     - +0.0002 %
+     - 
+   * - +15
+     - +3.396 %
+     - +3.397 %
+
+Every step is 0.216 to 0.232 % of VOUT in that sweep. The bleed compresses
+the range by about 0.03 % of itself, because the tree's few kilohms lie
+against 7.6 Mohm. Off switches see only the few millivolts between
+neighbouring taps, so with code 00000 at ff_hot VFB sits 0.25 uV above TP15
+(0.75 uV at VOUT) against the 0.1 mV aim. With VOUT forced to 0.6 V the
+tree still passes the tap at ff_hot, and below that the bleed holds VFB on
+TP15.
+
 Planted faults
 --------------
 
@@ -992,6 +1041,32 @@ Bias settling read through VREF
    run). The row bias_startup is judged at the bench's 1 uF, where it reads
    15.9 us with the drawn bias. The bench keeps the pin current, which a
    tester can see.
+
+Tree resistance against the amplifier's gate
+   With 1 um switches the tree's 15 kohm and the pair's gate made a pole
+   that cut the phase margin at tt, 0.47 uF and 20 mA from 64.9 to 59.5
+   degrees on the schematic. The switches are 4 um wide, which gives
+   63.5 degrees.
+
+Trim pull-downs with VOUT on the gate
+   A 0.15 um by 10 um pull-down with VOUT on its gate drew 2.1 uA from a
+   driven TRIM pin at ff_hot. Its gate is on the string's 0.8 V node MID,
+   which gives about 1 uA there and still tens of nanoamperes at ss_cold.
+
+Start-up runs stopped at the trimmed codes
+   Two of the ten start-up runs at ss_cold on the schematic stopped with
+   "timestep too small" at node vin, one at 3.26 us as the bias's start-up
+   kick fires repeatedly near 1 V of VIN (current pulses of about 3 uA
+   every 0.25 us), one at 18.5 us as VOUT rose. The two circuits that failed
+   differ from ones that passed only in trim sources held at 0 V. 10 pF of
+   pad and package capacitance on VIN in the startup bench lets both runs
+   through to the end (``signoff sim signoff/weldo.toml startup --corner
+   ss_cold --schematic``). Peak, settling error and start-up time of the
+   untrimmed runs did not move, but bias_settle_us at 1 uF went from 10.96
+   to 14.35 us, and two runs whose circuits differ only in those 0 V trim
+   sources gave 10.96 and 14.35 us. The bias current passes 90 % of its
+   final value during the kick's pulses, so the figure lands on one pulse or
+   the next. A 0.05 us step cap also passed, at twice the run time.
 
 Special runs
 ------------

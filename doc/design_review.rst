@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each fault below was shown with a worked case at
 the worst corner. Later cases from a second reading of the plan are listed as
 DR-10 to DR-13, and DR-14 to DR-18 come from a review of the first cut. DR-19
-to DR-23 and DR-29 come from a review of the built specification, and DR-26
+to DR-23 and DR-29 come from a review of the built specification, and DR-25
 to DR-28 from a review of the plan for the work beyond it. The last column names the
 bench, row or run that covers the fault in this project.
 
@@ -255,6 +255,24 @@ bench, row or run that covers the fault in this project.
        loaded start-up time from that run.
      - ``signoff sim signoff/weldo.toml startup --at rload=60 --at cout=1u``
        (43.0 to 54.9 us with 1 uF), datasheet
+   * - DR-25
+     - The trim tree can leave VFB with no DC path. Driven from VDDD, an
+       absent VDDD turns every switch off and VFB floats. Driven from VOUT,
+       the switches cannot pass a 0.3 V tap below about 0.85 V of VOUT, so
+       during start-up and after the short VFB would follow the feed-forward
+       capacitor to 0.6 to 0.9 of VOUT and stage 1 would wake above its set
+       point.
+     - high
+     - The decoder and the switch drivers run from VOUT, and the TRIM inputs
+       reach gates and pull-downs only, so an absent VDDD reads 00000. A
+       7.6 Mohm rhigh bleed ties the nominal tap TP15 to VFB, and the
+       feed-forward capacitor goes to TP15, where the string holds it.
+       Positive codes lower the tap. The bleed compresses the range by about
+       0.03 % of itself. Design notes, Trim DAC.
+     - startup_overshoot and startup_settles at codes -16 and +15 and with
+       VDDD at 0 V, every corner; status_accepts_trim_low and
+       status_accepts_trim_high at tt; phase_margin_trim_ends and the PSR
+       rows at both end codes
    * - DR-26
      - Start-up charges COUT at the limit with stage 1 dead, so a rule that
        kept the start-up path off VG while the limit acts would leave stage
