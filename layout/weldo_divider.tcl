@@ -9,7 +9,7 @@ load weldo_divider -silent
 # sizes as in netlist/weldo_divider.spice: width and length
 # the bleed's seven 368 um units are drawn as ten segments of 257.6 um, which LVS merges in series
 array set size {
-    arm    {2 300}
+    arm    {4 300}
     step   {7 2.1}
     bleed  {0.5 257.6 10}
     cff    {16 16}
@@ -20,7 +20,7 @@ array set size {
 }
 
 # pitches: the generator's for the arm units, then the string, the tree's columns and the bleed
-set armpitch 2.48
+set armpitch 4.48
 set steppitch 6.4
 set colpitch 3.2
 set segpitch 1.4
@@ -45,21 +45,21 @@ proc tie {x1 y1 x2 y2} {
 }
 
 
-# arm row, left to right: dummy, RU2, RL1, RU1, dummy
-# RL1 in the middle puts both arms on one centroid; RU1 sits next to the string, whose top it feeds
+# arm row, left to right: dummy, RU2A, RL1A, RU1B, RU1A, RL1B, RU2B, dummy
+# the lower pair has the centroid of the upper four; it is joined at the top, the upper pairs at the bottom
 lassign $size(arm) w l
 set armend [expr {$l / 2.0 + 0.24}]
-set xa 7.14
-device weldo_divider rppd $xa 0 0 w $w l $l nx 5 guard 0 bar 0 doports 0
+set xa 18.86
+device weldo_divider rppd $xa 0 0 w $w l $l nx 8 guard 0 bar 0 doports 0
 proc armx {i} {
     global xa armpitch
-    return [expr {$xa + ($i - 2) * $armpitch}]
+    return [expr {$xa + ($i - 3.5) * $armpitch}]
 }
 
 # step string, one column of 47 units from XSD1 at the bottom to XSD2 at the top
 # position k holds XS(k), then XE(k - 31); tap k is the joint above position k
 lassign $size(step) w l
-set xs [expr {$xa + 6.14 + 1.0 + 3.68}]
+set xs [expr {$xa + 17.86 + 1.0 + 3.68}]
 proc stepy {k} {
     global steppitch
     return [expr {($k - 23) * $steppitch}]
@@ -264,36 +264,52 @@ rect metal5 [expr {$xs - 1.5}] [expr {$ycap - 0.5}] $xcap [expr {$ycap + 0.5}]
 rect metal5 [expr {$xb9 - 0.5}] [expr {-$armend - 0.5}] [expr {$xb9 + 0.5}] $ycap
 vias $xb9 [expr {-$armend}] 2 5
 
-# VOUT on TopMetal1 along the top, from RU2 to the decoder and down to the top plate
-vias [armx 1] $armend 2 6
-rect metal6 [expr {[armx 1] - 1}] [expr {$armend - 1}] [expr {$xcap + 1}] [expr {$armend + 1}]
+# VOUT on TopMetal1 along the top, from RU2B to the decoder and down to the top plate
+vias [armx 6] $armend 2 6
+rect metal6 [expr {[armx 6] - 1}] [expr {$armend - 1}] [expr {$xcap + 1}] [expr {$armend + 1}]
 rect metal6 [expr {$xcap - 1}] $ycap [expr {$xcap + 1}] [expr {$armend + 1}]
 vias $xv [expr {$yp + 1.0}] 1 6
 rect metal6 [expr {$xv - 1}] [expr {$yp - 0.1}] [expr {$xv + 1}] $armend
 
-# TE14 from RU1's top, TP0 from RL1's bottom, on Metal3
-foreach i {3 2} k {45 0} sign {1 -1} {
+# TE14 from RU1A's top, TP0 from RL1B's bottom, on Metal3
+foreach i {4 5} k {45 0} sign {1 -1} {
     set x [armx $i]
     square via2 $x [expr {$sign * $armend}] 0.1
     rect metal3 [expr {$x - 0.15}] [expr {[tapy $k] - 0.15}] [expr {$x + 0.15}] [expr {$sign * $armend + $sign * 0.15}]
 }
-rect metal3 [expr {[armx 3] - 0.15}] [expr {[tapy 45] - 0.15}] [expr {$xs + 3.15}] [expr {[tapy 45] + 0.15}]
+rect metal3 [expr {[armx 4] - 0.15}] [expr {[tapy 45] - 0.15}] [expr {$xs + 3.15}] [expr {[tapy 45] + 0.15}]
 square via2 [expr {$xs + 3.0}] [tapy 45] 0.1
-rect metal3 [expr {[armx 2] - 0.15}] [expr {[tapy 0] - 0.15}] [expr {$xs + 2.85}] [expr {[tapy 0] + 0.15}]
+rect metal3 [expr {[armx 5] - 0.15}] [expr {[tapy 0] - 0.15}] [expr {$xs + 2.85}] [expr {[tapy 0] + 0.15}]
 
-# MID: RU2 and RU1 bottoms joined under the row, then on Metal4 over RL1 and along the top to the
-# pull-down gates
-set ymidline [expr {-$armend - 2.2}]
+# joints: RU1 end to end, RU2 on Metal2 under the row, RL1 on Metal2 over it
+rect metal1 [armx 3] [expr {-$armend - 0.145}] [armx 4] [expr {-$armend + 0.145}]
+foreach i {1 6} {
+    set x [armx $i]
+    rect metal1 [expr {$x - 0.25}] [expr {-$armend - 1.75}] [expr {$x + 0.25}] [expr {-$armend}]
+    square via1 $x [expr {-$armend - 1.5}] 0.1
+}
+rect metal2 [expr {[armx 1] - 0.2}] [expr {-$armend - 1.7}] [expr {[armx 6] + 0.2}] [expr {-$armend - 1.3}]
+set yjoint [expr {$armend + 2.0}]
+foreach i {2 5} {
+    set x [armx $i]
+    rect metal1 [expr {$x - 0.25}] $armend [expr {$x + 0.25}] [expr {$yjoint + 0.25}]
+    square via1 $x $yjoint 0.1
+}
+rect metal2 [expr {[armx 2] - 0.2}] [expr {$yjoint - 0.2}] [expr {[armx 5] + 0.2}] [expr {$yjoint + 0.2}]
+
+# MID: RU2A and RU1B tops joined on Metal2, then on Metal4 along the top to the pull-down gates
+set ymidline [expr {$armend + 1.0}]
 foreach i {1 3} {
     set x [armx $i]
-    rect metal1 [expr {$x - 0.25}] [expr {$ymidline - 0.15}] [expr {$x + 0.25}] [expr {-$armend}]
+    rect metal1 [expr {$x - 0.25}] $armend [expr {$x + 0.25}] [expr {$ymidline + 0.25}]
+    square via1 $x $ymidline 0.1
 }
-rect metal1 [expr {[armx 1] - 0.25}] [expr {$ymidline - 0.15}] [expr {[armx 3] + 0.25}] [expr {$ymidline + 0.15}]
-vias [armx 2] $ymidline 1 4
+rect metal2 [expr {[armx 1] - 0.2}] [expr {$ymidline - 0.2}] [expr {[armx 3] + 0.2}] [expr {$ymidline + 0.2}]
+vias [armx 3] $ymidline 2 4
 set xm [expr {[colx 0] - 2.2}]
 set ytop [expr {$armend + 2.2}]
-rect metal4 [expr {[armx 2] - 0.15}] [expr {$ymidline - 0.15}] [expr {[armx 2] + 0.15}] [expr {$ytop + 0.15}]
-rect metal4 [expr {[armx 2] - 0.15}] [expr {$ytop - 0.15}] [expr {$xm + 0.15}] [expr {$ytop + 0.15}]
+rect metal4 [expr {[armx 3] - 0.15}] [expr {$ymidline - 0.15}] [expr {[armx 3] + 0.15}] [expr {$ytop + 0.15}]
+rect metal4 [expr {[armx 3] - 0.15}] [expr {$ytop - 0.15}] [expr {$xm + 0.15}] [expr {$ytop + 0.15}]
 rect metal4 [expr {$xm - 0.15}] [expr {$ypd - 0.15}] [expr {$xm + 0.15}] [expr {$ytop + 0.15}]
 square via3 $xm $ypd 0.1
 rect metal3 [expr {$xm - 0.15}] [expr {$ypd - 0.15}] [expr {[colx 4] - 1.185}] [expr {$ypd + 0.15}]
@@ -307,12 +323,12 @@ tie $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
 tie $rx1 [expr {$ry2 - 0.6}] $rx2 $ry2
 tie [expr {$xt - 0.3}] $ry1 [expr {$xt + 0.3}] $ry2
 
-# VSS ends: arm dummies and RL1's top, the string's dummies
-foreach i {0 2 4} {
+# VSS ends: arm dummies and RL1A's bottom, the string's dummies
+foreach i {0 7} {
     set x [armx $i]
     rect metal1 [expr {$x - 0.25}] $armend [expr {$x + 0.25}] [expr {$ry2 - 0.3}]
 }
-foreach i {0 4} {
+foreach i {0 2 7} {
     set x [armx $i]
     rect metal1 [expr {$x - 0.25}] [expr {$ry1 + 0.3}] [expr {$x + 0.25}] [expr {-$armend}]
 }
@@ -324,7 +340,7 @@ rect metal1 [expr {$xs - 0.25}] [expr {$ry1 + 0.3}] [expr {$xs + 0.25}] [stepy 0
 rect metal1 [expr {$xs - 0.25}] [stepy 46] [expr {$xs + 0.25}] [expr {$ry2 - 0.3}]
 
 # ports in the netlist's order
-port_label VOUT metal6 [armx 2] $armend 1
+port_label VOUT metal6 [armx 6] $armend 1
 port_label VFB metal4 $jog [expr {[switchy 4 0] - 2.0}] 2
 port_label VSS metal1 [expr {$rx1 + 0.05}] 0 3
 foreach n {0 1 2 3 4} trim $trims {

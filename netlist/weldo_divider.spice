@@ -4,10 +4,15 @@
 
 .subckt weldo_divider VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-* arms: three equal 40 kohm units, 2 um by 300 um each for 0.06 % sigma on the ratio
-XRL1 VSS TP0 VSS rppd w=2u l=300u b=0
-XRU1 TE14 MID VSS rppd w=2u l=300u b=0
-XRU2 MID VOUT VSS rppd w=2u l=300u b=0
+* arms: three equal 40 kohm units, each two 4 um by 300 um pieces in series.
+* That is the resistance of one 2 um by 300 um piece on four times its area,
+* which halves the kit's sheet mismatch: 0.025 % sigma on the ratio
+XRL1A VSS JL1 VSS rppd w=4u l=300u b=0
+XRL1B JL1 TP0 VSS rppd w=4u l=300u b=0
+XRU1A TE14 JU1 VSS rppd w=4u l=300u b=0
+XRU1B JU1 MID VSS rppd w=4u l=300u b=0
+XRU2A MID JU2 VSS rppd w=4u l=300u b=0
+XRU2B JU2 VOUT VSS rppd w=4u l=300u b=0
 
 * step units, one per tap: 7 um by 2.1 um, about 88 ohm (78 body, 10 in the two
 * ends), 0.21 % of VOUT a step; 2.1 um keeps the ends a small share, so a step
@@ -62,8 +67,8 @@ XE13 TE12 TE13 VSS rppd w=7u l=2.1u b=0
 XE14 TE13 TE14 VSS rppd w=7u l=2.1u b=0
 
 * end dummies, both ends on VSS
-XRD1 VSS VSS VSS rppd w=2u l=300u b=0
-XRD2 VSS VSS VSS rppd w=2u l=300u b=0
+XRD1 VSS VSS VSS rppd w=4u l=300u b=0
+XRD2 VSS VSS VSS rppd w=4u l=300u b=0
 XSD1 VSS VSS VSS rppd w=7u l=2.1u b=0
 XSD2 VSS VSS VSS rppd w=7u l=2.1u b=0
 
