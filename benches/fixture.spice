@@ -36,3 +36,15 @@ E2 T2 0 VDDD 0 {floor(unsigned/4) - 2*floor(unsigned/8)}
 E3 T3 0 VDDD 0 {floor(unsigned/8) - 2*floor(unsigned/16)}
 E4 T4 0 VDDD 0 {floor(unsigned/16) - 2*floor(unsigned/32)}
 .ends trims
+
+* trim code from the voltage on CODE (-16 to 15 V), so that a DC sweep steps the code
+* between whole codes the bits move linearly, which lets the sweep follow the decoder across
+.subckt trim_sweep T0 T1 T2 T3 T4 VDDD CODE
+.func whole(k, weight) {floor((k + 32*u(-k - 0.5) + 0.25)/weight) - 2*floor((k + 32*u(-k - 0.5) + 0.25)/(2*weight))}
+.func bit(c, weight) {(1 - c + floor(c))*whole(floor(c), weight) + (c - floor(c))*whole(floor(c) + 1, weight)}
+B0 T0 0 V = V(VDDD)*bit(V(CODE), 1)
+B1 T1 0 V = V(VDDD)*bit(V(CODE), 2)
+B2 T2 0 V = V(VDDD)*bit(V(CODE), 4)
+B3 T3 0 V = V(VDDD)*bit(V(CODE), 8)
+B4 T4 0 V = V(VDDD)*bit(V(CODE), 16)
+.ends trim_sweep

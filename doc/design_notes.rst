@@ -485,8 +485,11 @@ Trim DAC
 --------
 
 The divider is a string of rppd units from VOUT to VSS: one 40 kohm arm unit
-(2 um by 300 um) at the bottom, 45 step units of 7 um by 2.1 um (about 88
-ohm, 10 ohm of it in the two ends), and two arm units at the top. The 32
+at the bottom, 45 step units of 7 um by 2.1 um (about 88 ohm, 10 ohm of it
+in the two ends), and two arm units at the top. An arm unit is two rppd
+pieces of 4 um by 300 um in series, the same 150 squares as one 2 um piece
+at four times the area, so the ratio's mismatch sigma is 0.025 % (the
+kit's 1.5 % um over the square root of the area, times sqrt(6)/3). The 32
 taps TP0 to TP31 lie between the lowest 32 step units, and the fourteen step
 units above TP31 put TP15 on one third of VOUT with equal arm units
 (RL + 15 Rs = (3 RL + 45 Rs)/3). A step moves VOUT by Rs/(RL + 15 Rs),

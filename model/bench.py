@@ -152,6 +152,19 @@ def main():
     figures["output_error_high_mv"] = high * 1e3
     figures["output_error_low_mv"] = low * 1e3
 
+    # trimmed error about the trim condition, with the transistors' drift over temperature
+    log = simulate(work / "drift", root / "model/drift.sp", {}, header, netlist)
+    drift = weldo.read_figures(log, ["deviation_cold_uv", "deviation_room_uv", "deviation_hot_uv"])
+    drifts = [(drift[name] - drift["deviation_room_uv"]) * 1e-6 for name in ("deviation_cold_uv", "deviation_hot_uv")]
+    trim_line = max(abs(supplies[name][0]) for name in LOADS) * LINE_SPAN / 2
+    lighter = weldo.load_regulation(*LOAD_STEP, *zout, start=0, stop=weldo.TRIM_LOAD)
+    heavier = weldo.load_regulation(*LOAD_STEP, *zout, start=weldo.TRIM_LOAD, stop=LOAD_STEP[1])
+    high, low = weldo.trimmed_error(weldo.TRIM_STEP, drifts, trim_line, lighter, heavier)
+    figures["drift_cold_mv"] = drifts[0] * 1e3
+    figures["drift_hot_mv"] = drifts[1] * 1e3
+    figures["trimmed_err_high_mv"] = high * 1e3
+    figures["trimmed_err_low_mv"] = low * 1e3
+
     transistor = transistor_psr(root, header, netlist, work / "psr")
     figures["transistor_psr_1ma_db"] = transistor["psr_1ma_db"]
     figures["transistor_psr_20ma_db"] = transistor["psr_20ma_db"]

@@ -23,7 +23,12 @@ A_RPPD = 1.5e-2 * 1e-6
 # drawn sizes of the matched devices, m2
 PAIR_AREA = 128e-12
 MIRROR_AREA = 60e-12
-DIVIDER_UNIT_AREA = 2e-6 * 300e-6
+# an arm unit is two 4 um by 300 um pieces in series
+DIVIDER_UNIT_AREA = 2 * 4e-6 * 300e-6
+
+# trim step, 0.2 % of VOUT, and the trim condition's load
+TRIM_STEP = 2.4e-3
+TRIM_LOAD = 10e-3
 
 
 class ModelError(Exception):
@@ -149,15 +154,28 @@ def ratio_sigma():
     return math.sqrt(6) / 3 * unit
 
 
-def load_regulation(current_low, current_high, zout_low, zout_high):
-    """Integral of Zout over the load, with Zout a power law of the current between two points."""
+def load_regulation(current_low, current_high, zout_low, zout_high, start=None, stop=None):
+    """Integral of Zout over the load from start to stop (the two points' currents unless given),
+    with Zout a power law of the current through the two points."""
     if current_low <= 0 or current_high <= current_low:
         raise ModelError("load currents must be positive and rising")
+    start = current_low if start is None else start
+    stop = current_high if stop is None else stop
     exponent = math.log(zout_high / zout_low) / math.log(current_high / current_low)
+    if exponent <= -1 and min(start, stop) <= 0:
+        raise ModelError("Zout grows too fast toward no load for its integral to converge")
     if abs(exponent + 1) < 1e-9:
-        return zout_low * current_low * math.log(current_high / current_low)
+        return zout_low * current_low * math.log(stop / start)
     return zout_low * current_low ** -exponent * (
-        current_high ** (exponent + 1) - current_low ** (exponent + 1)) / (exponent + 1)
+        stop ** (exponent + 1) - start ** (exponent + 1)) / (exponent + 1)
+
+
+def trimmed_error(step, drifts, line, load_lighter, load_heavier):
+    """VOUT - 3 VREF bounds after trim: half a step left at the trim point, then the worst
+    temperature drift, line and load, each taken away from the trim condition."""
+    high = step / 2 + max(0, *drifts) + line + load_lighter
+    low = -step / 2 + min(0, *drifts) - line - load_heavier
+    return high, low
 
 
 def output_error(vref, vfb, beta, sigma_offset, sigma_ratio, line, load):

@@ -68,7 +68,7 @@ def test_closed_loop_noise_follows_the_loop():
 def test_matching_sigmas():
     assert weldo.offset_sigma(0) == pytest.approx(math.sqrt(2) * 2.2e-9 / math.sqrt(128e-12), rel=1e-9)
     assert weldo.offset_sigma(1) > weldo.offset_sigma(0.5) > weldo.offset_sigma(0)
-    assert weldo.ratio_sigma() == pytest.approx(5.0e-4, rel=1e-3)
+    assert weldo.ratio_sigma() == pytest.approx(2.5e-4, rel=1e-3)
 
 
 def test_load_regulation():
@@ -140,3 +140,25 @@ def test_bench_needs_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(weldo.ModelError, match="must be set"):
         bench.main()
+
+
+# Zout 20 mohm at 1 mA and 5 mohm at 20 mA: a power law of exponent log(1/4)/log(20)
+def test_load_regulation_limits():
+    exponent = math.log(0.25) / math.log(20)
+    whole = weldo.load_regulation(1e-3, 20e-3, 0.02, 0.005)
+    assert weldo.load_regulation(1e-3, 20e-3, 0.02, 0.005, start=1e-3, stop=20e-3) == whole
+    lighter = weldo.load_regulation(1e-3, 20e-3, 0.02, 0.005, start=0, stop=10e-3)
+    assert lighter == pytest.approx(0.02 * 1e-3 ** -exponent * 10e-3 ** (exponent + 1) / (exponent + 1), rel=1e-9)
+    heavier = weldo.load_regulation(1e-3, 20e-3, 0.02, 0.005, start=10e-3, stop=20e-3)
+    assert lighter + heavier == pytest.approx(
+        weldo.load_regulation(1e-3, 20e-3, 0.02, 0.005, start=0, stop=20e-3), rel=1e-9)
+    with pytest.raises(weldo.ModelError):
+        weldo.load_regulation(1e-3, 20e-3, 0.02, 0.0001, start=0, stop=10e-3)
+
+
+def test_trimmed_error_known_answer():
+    high, low = weldo.trimmed_error(2.4e-3, [-0.5e-3, 2e-3], 0.1e-3, 1.5e-3, 1e-3)
+    assert high == pytest.approx(1.2e-3 + 2e-3 + 0.1e-3 + 1.5e-3)
+    assert low == pytest.approx(-1.2e-3 - 0.5e-3 - 0.1e-3 - 1e-3)
+    high, low = weldo.trimmed_error(2.4e-3, [0.3e-3, 0.4e-3], 0, 0, 0)
+    assert low == pytest.approx(-1.2e-3)
