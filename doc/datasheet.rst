@@ -10,8 +10,10 @@ weldo is a linear regulator for the core supply of a microcontroller. It runs
 from 3.0 to 3.6 V at VIN and holds VOUT at three times the 0.40 V reference at
 VREF, within ±30 mV of 1.20 V before trim, over line, load from 0 to 20 mA,
 −40 to 105 °C and mismatch. A five-bit trim code TRIM[4:0] moves the
-divider's tap in steps of about 0.22 % and brings VOUT within ±6 mV after a
-trim at 27 °C. It is stable with an external ceramic capacitor
+divider's tap in steps of about 0.22 % over −3.3 to +3.3 %. Trimmed at 27 °C,
+3.3 V and 10 mA, VOUT stays within −4.5 to +8.7 mV of three times VREF over
+line, load and temperature (mean ± 3σ of 20 samples): the project's ±6 mV
+aim after trim is met below and missed above (Output trim). It is stable with an external ceramic capacitor
 of 0.47 to 1 µF and draws 96 µA with the test block off.
 
 The pass device is an hv NMOS source follower, so VOUT is a low-impedance
@@ -354,6 +356,121 @@ that must cover it runs the sequence a second time with VREF at 0.4167 V
      - 0
      - registered switch drives, so the analog switches see no decode
        glitches
+
+Output trim
+-----------
+
+TRIM[4:0] is a two's-complement code c from −16 to +15 at VDDD levels. The
+decoder and the switch drivers of weldo_divider run from VOUT, so the TRIM
+pins reach only gates and pull-downs, and an open pin or an absent VDDD
+reads 0. Code c connects tap TP(15 − c) of the rppd string to VFB, so
+positive codes lower the tap and raise VOUT, each step by about 0.22 % of
+VOUT (2.6 mV at 1.20 V). The tree's switches carry only the amplifier's gate
+current, and the string carries its 10 µA whatever the code.
+
+.. list-table:: The divider alone at tt without mismatch, VOUT forced to 1.20 V
+   :header-rows: 1
+
+   * - Code
+     - TRIM[4:0]
+     - Tap
+     - VOUT change
+   * - −16
+     - 10000
+     - TP31
+     - −3.383 %
+   * - −1
+     - 11111
+     - TP16
+     - about −0.22 %
+   * - 0
+     - 00000
+     - TP15
+     - 0
+   * - +1
+     - 00001
+     - TP14
+     - about +0.22 %
+   * - +15
+     - 01111
+     - TP0
+     - +3.396 %
+
+Every step of that sweep lies between 0.216 and 0.232 % of VOUT (design
+notes, Trim DAC).
+
+A 7.6 MΩ rhigh bleed ties TP15 to VFB, so that VFB has a path to the string
+while the switches are dark, below about 0.85 V of VOUT in start-up and
+after a short. In regulation the bleed pulls VFB from the chosen tap a
+little towards TP15, against the tree's few kilohms, and so compresses the
+range by about 0.03 % of itself: −3.383 % and +3.396 % at the end codes
+against −3.384 % and +3.397 % without the bleed. At code 0 it changes
+nothing.
+
+The trim is set at 27 °C, VIN 3.3 V and a 10 mA load: the tester measures
+VOUT − 3·VREF at code 0 and picks the code that brings it nearest zero. The
+trim bench (benches/trim.py) does this for each mismatch sample, then holds
+the code and runs VIN 3.0 and 3.6 V, load 0 and 20 mA and −40, 27 and
+105 °C. The steps are in units of the nominal 2.4 mV (0.2 % of 1.20 V).
+
+.. list-table:: Trim bench, extracted core, 20 samples (``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot --samples 20``, commit 1856e33)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - trimmed_err_max_mv, mean + 3σ
+     - 8.69 mV
+     - 8.23 mV
+     - 8.28 mV
+     - ≤ 6 mV, missed
+   * - trimmed_err_min_mv, mean − 3σ
+     - −4.17 mV
+     - −4.45 mV
+     - −4.13 mV
+     - ≥ −6 mV
+   * - Trimmed error without mismatch, max / min
+     - 5.26 / −2.58 mV
+     - 6.66 / −1.35 mV
+     - 6.70 / −1.06 mV
+     -
+   * - Model bound, max / min
+     - MODEL_TT
+     - MODEL_SS
+     - MODEL_FF
+     -
+   * - trim_step_min, trim_step_max
+     - 0.995, 1.131
+     - 0.988, 1.122
+     - 1.001, 1.142
+     - 0.5 to 1.5
+   * - trim_range_low_pct, trim_range_high_pct
+     - −3.30, +3.31 %
+     - −3.27, +3.27 %
+     - −3.34, +3.34 %
+     - ≤ −3.0, ≥ +3.0 %
+   * - Codes chosen
+     - 0 to +2
+     - −1 to +2
+     - 0 to +3
+     -
+
+After trim, one sample spreads about 8 mV over line, load and temperature:
+the load regulation from 0 to 20 mA gives about 4 mV of it, and the output
+rises more at the hot, light-load end than it falls at full load. The step's
+quantisation moves the whole spread by up to half a step. The trimmed error
+above 3·VREF misses its 6 mV aim by 2.2 to 2.7 mV; the design notes
+(Failures and fixes, Trimmed error above 6 mV) record the three attempts, and
+the row stays open on signoff/pending with that figure.
+
+The model (model/weldo.py, model bench) bounds the trimmed error by half a
+nominal step, the drift from 27 °C to −40 or 105 °C at 10 mA and 3.3 V, the
+line term over 0.3 V and the load term from 10 mA to 0 or 20 mA, without
+mismatch. MODEL_COMPARE
+
+END_CODES
 
 Electrical characteristics
 --------------------------
@@ -770,8 +887,14 @@ ABBA, and the long resistors are folded beside the devices they serve: XRG
 over them. In weldo_bias the multiplier's 8:1 pair and the output sinks form
 one common-centroid array, XRB has a dummy segment at each end, and the
 nets that follow VIN run behind a VIN shield track, apart from NB, NC and
-the IB_DRV filter node. The
-divider's five units are interdigitated with dummies at both ends. Every N+
+the IB_DRV filter node. In
+weldo_divider the three arm units, each two 4 µm by 300 µm rppd pieces, lie
+in one row with a dummy at each end (dummy, RU2A, RL1A, RU1B, RU1A, RL1B,
+RU2B, dummy), so the lower unit's pair shares the centroid of the upper
+four. Beside the row the 45 step units stand in one column with a dummy at
+each end, then the switch tree in five columns, one for each TRIM bit, with
+the decoder's inverters and pull-downs under the top edge, and the bleed's
+rhigh segments under the feed-forward capacitor. Every N+
 area outside an n-well lies within 10.9 µm of a substrate tie (2.32 µm in
 weldo_ea, 2.44 µm in weldo_bias, 10.9 µm in weldo_pass).
 
@@ -797,7 +920,7 @@ and 16 mA/µm on TopMetal2.
    * - weldo_ea
      - 11,224 µm² (102.6 µm by 110 µm)
    * - weldo_divider
-     - 6,714 µm²
+     - 24,917 µm²
    * - weldo_pass
      - 8,560 µm² (176 µm by 48.6 µm)
 

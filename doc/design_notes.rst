@@ -533,6 +533,93 @@ neighbouring taps, so with code 00000 at ff_hot VFB sits 0.25 uV above TP15
 tree still passes the tap at ff_hot, and below that the bleed holds VFB on
 TP15.
 
+Trim search
+-----------
+
+benches/trim.py is the trim bench. For each mismatch sample it writes
+benches/trim.sp behind the header and netlist that signoff gives it and runs
+ngspice once. The sample keeps its mismatch through every analysis of the
+run. At 27 C, 3.3 V and 10 mA it takes the operating point at code 0, jumps
+to the code that the nominal step of 2.4 mV predicts and walks one code at a
+time until it holds the code nearest three times VREF at the pin, the target
+of the accuracy bench. The script checks that the chosen code has the
+smallest error of those tried and that the next code beyond the target was
+tried too. With that code it runs one DC sweep of a control voltage at -40,
+27 and 105 C. The sweep walks supply and load from 3.0 V and no load to
+20 mA, then to 3.6 V, then back to no load, each leg continuous so that each
+point converges from the last, and the script reads the twelve corners of
+supply, load and temperature. The nominal run, without mismatch, tries all
+32 codes and also gives the steps and the range.
+
+Every operating point needs ngspice's dynamic gmin stepping, which costs
+about 4 s a code, so a mismatch sample takes about 30 s alone and the
+nominal run about 150 s. A DC sweep of the code itself, which would reuse
+each solution for the next, failed to converge from code to code, and a
+coarser supply and load sweep (0.1 V steps of the control voltage) took
+longer than the 0.02 V one, as each point needed more iterations.
+
+``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot --samples
+20`` at commit 1856e33, the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Nominal code
+     - +1
+     - +1
+     - +2
+   * - Nominal trimmed error, max / min
+     - 5.26 / -2.58 mV
+     - 6.66 / -1.35 mV
+     - 6.70 / -1.06 mV
+   * - trim_step_min, trim_step_max
+     - 0.995, 1.131
+     - 0.988, 1.122
+     - 1.001, 1.142
+   * - trim_range_low_pct, trim_range_high_pct
+     - -3.30, +3.31 %
+     - -3.27, +3.27 %
+     - -3.34, +3.34 %
+   * - Codes chosen, 20 samples
+     - 0 to +2
+     - -1 to +2
+     - 0 to +3
+   * - trimmed_err_max_mv, mean / sigma / mean + 3 sigma
+     - 6.27 / 0.81 / 8.69 mV
+     - 6.14 / 0.69 / 8.23 mV
+     - 6.18 / 0.70 / 8.28 mV
+   * - trimmed_err_min_mv, mean / sigma / mean - 3 sigma
+     - -1.65 / 0.84 / -4.17 mV
+     - -1.97 / 0.82 / -4.45 mV
+     - -1.67 / 0.82 / -4.13 mV
+   * - Spread, max - min, mean of the samples
+     - 7.91 mV
+     - 8.12 mV
+     - 7.84 mV
+
+The steps are in units of the nominal 2.4 mV (0.2 % of 1.20 V). The drawn
+step is 0.22 % of VOUT, so most steps read 1.1. trimmed_err_low is met at
+every corner and trimmed_err_high is missed at every corner (Failures and
+fixes, Trimmed error above 6 mV). The spread within one sample, about 8 mV,
+is set by the untrimmable terms: the load regulation from 0 to 20 mA (about
+4 mV), the drift over temperature and the line term. The trim point at
+10 mA sits inside that span, but the hot, light-load end rises further
+above it than the heavy-load end falls below, so a sample trimmed to zero
+error at 10 mA spans about -1.7 to +6.2 mV. The step's quantisation moves
+both ends together by up to half a step, a sigma of about 0.7 mV, which is
+most of the sigma in the table.
+
+model/weldo.py bounds the trimmed error as half a nominal step, plus the
+drift from 27 C to -40 or 105 C on the side where it moves (model/drift.sp,
+at 10 mA and 3.3 V), plus the line term over 0.3 V of supply (the worse of 1 and 20 mA) and the
+load term from 10 mA to 0 or to 20 mA, Z_out integrated as for the output
+error.
+Model figures per corner are in the datasheet's section Output trim.
+
 Planted faults
 --------------
 
@@ -565,6 +652,12 @@ a copy of the project, listed as a [[fault]] with the row that must fail.
      - the sequencer's short step passes on ILIM_OK alone, without WIN_LO_OK
        low
      - logic_bench
+   * - trim_offset_binary
+     - the trim decoder reads TRIM[4:0] as offset binary, its fifth inverter
+       pair wired like the lower four, in the netlist and the drawn divider
+       alike, so code 00000 gives the output of code -16 and the output falls
+       by the whole range between codes -1 and 0
+     - trim_step_min
 
 Failures and fixes
 ------------------
@@ -1070,6 +1163,33 @@ Start-up runs stopped at the trimmed codes
    sources gave 10.96 and 14.35 us. The bias current passes 90 % of its
    final value during the kick's pulses, so the figure lands on one pulse or
    the next. A 0.05 us step cap also passed, at twice the run time.
+
+Trimmed error above 6 mV
+   trimmed_err_high misses its 6 mV at every corner, three attempts:
+
+   1. Trim to three times VREF at 27 C, 3.3 V and 10 mA, as the bench does:
+      8.69 mV at tt (mean 6.27, sigma 0.81 mV), 8.23 mV at ss_cold and
+      8.28 mV at ff_hot, with trimmed_err_low at -4.17 to -4.45 mV (the run
+      of the section Trim search). Each sample spreads about 8 mV over
+      line, load and temperature, and the quantisation of a 2.6 mV step
+      adds a sigma of about 0.7 mV to both ends.
+   2. Trim to three times VREF less an offset that centres the spread,
+      computed offline from the runs at tt of an earlier version of the
+      bench, in which 16 of the 20 samples converged: an offset
+      of -2.3 mV gives 6.10 / -6.36 mV at 3 sigma and -2.0 mV gives
+      6.20 / -5.98 mV, so no offset holds both rows. Centred, the 8 mV
+      spread leaves about 2 mV for three sigma of quantisation and
+      mismatch, which alone take 2.1 mV.
+   3. Halve the load regulation, the largest term of the spread, by
+      doubling stage 1's gain (XRG from 719.7 um to 1439.4 um): 6.99 mV at
+      tt on the schematic, and the phase margin at 0.47 uF and 20 mA fell
+      from 63.5 to 33.1 degrees (29.5 degrees at code -16) against the
+      45 degree limit. The change was not kept.
+
+   A half-size step would cut the quantisation sigma to 0.35 mV but needs
+   64 codes for the same range, a sixth TRIM bit the plan does not have. The
+   row stays open with its best figure, 8.23 to 8.69 mV, on signoff/pending
+   and in the row's out_of_reach records; trimmed_err_low is met.
 
 Special runs
 ------------

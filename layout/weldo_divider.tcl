@@ -289,22 +289,22 @@ foreach i {1 6} {
     square via1 $x [expr {-$armend - 1.5}] 0.1
 }
 rect metal2 [expr {[armx 1] - 0.2}] [expr {-$armend - 1.7}] [expr {[armx 6] + 0.2}] [expr {-$armend - 1.3}]
-set yjoint [expr {$armend + 2.0}]
-foreach i {2 5} {
-    set x [armx $i]
-    rect metal1 [expr {$x - 0.25}] $armend [expr {$x + 0.25}] [expr {$yjoint + 0.25}]
-    square via1 $x $yjoint 0.1
+# tops of arm pieces a and b joined by a Metal2 line at height y
+proc join_tops {a b y} {
+    global armend
+    foreach i [list $a $b] {
+        set x [armx $i]
+        rect metal1 [expr {$x - 0.25}] $armend [expr {$x + 0.25}] [expr {$y + 0.25}]
+        square via1 $x $y 0.1
+    }
+    rect metal2 [expr {[armx $a] - 0.2}] [expr {$y - 0.2}] [expr {[armx $b] + 0.2}] [expr {$y + 0.2}]
 }
-rect metal2 [expr {[armx 2] - 0.2}] [expr {$yjoint - 0.2}] [expr {[armx 5] + 0.2}] [expr {$yjoint + 0.2}]
+set yjoint [expr {$armend + 2.0}]
+join_tops 2 5 $yjoint
 
 # MID: RU2A and RU1B tops joined on Metal2, then on Metal4 along the top to the pull-down gates
 set ymidline [expr {$armend + 1.0}]
-foreach i {1 3} {
-    set x [armx $i]
-    rect metal1 [expr {$x - 0.25}] $armend [expr {$x + 0.25}] [expr {$ymidline + 0.25}]
-    square via1 $x $ymidline 0.1
-}
-rect metal2 [expr {[armx 1] - 0.2}] [expr {$ymidline - 0.2}] [expr {[armx 3] + 0.2}] [expr {$ymidline + 0.2}]
+join_tops 1 3 $ymidline
 vias [armx 3] $ymidline 2 4
 set xm [expr {[colx 0] - 2.2}]
 set ytop [expr {$armend + 2.2}]

@@ -19,6 +19,12 @@ steps, a short switch and a window comparator) lets a tester accept or reject
 the part without a load board, under the control of a SystemVerilog
 sequencer.
 
+A five-bit two's-complement code on TRIM[4:0] (VDDD logic, pulled down
+inside, so an open or unpowered input reads 00000) moves the divider's tap
+in steps of about 0.22 % of VOUT over −3.3 to +3.3 %. The decoder and its
+switch tree run from VOUT, and a 7.6 MΩ bleed from the nominal tap keeps the
+amplifier's input on the divider while the switches are dark.
+
 ```
  VIN ──┬───────────────┬──────────────────────┬───────────────────┐
        │               │                      │                   │
@@ -28,6 +34,7 @@ sequencer.
        │ IB_*         │ n1   │ pull-down     │                    │
        ▼          weldo_ea stage 1     HOLD ◄─ weldo_startup       ▼
  VREF ──────────► lv PMOS pair (runs from VOUT) ◄─ VFB ◄─ weldo_divider ◄─ VOUT ─► load, COUT
+                                                          ▲ TRIM[4:0]
                                                                           │
  VWLO, VWHI ──► weldo_window ── WIN_LO_OK, WIN_HI_OK, ILIM_OK ──┐   weldo_testload
                   ▲ TEST_EN                                     ▼     ▲ LOAD[3:0], SHORT
