@@ -1164,6 +1164,22 @@ Start-up runs stopped at the trimmed codes
    final value during the kick's pulses, so the figure lands on one pulse or
    the next. A 0.05 us step cap also passed, at twice the run time.
 
+Quiescent run stopped with the pass device held off
+   The guard test that holds the pass device off
+   (tests/cases/pass_held_off.patch) stopped in the quiescent bench with
+   "timestep too small" at node vin 1.36 us into the VIN ramp: the ramp was
+   one straight segment, the step had grown to 0.6 us, and the bias kick's
+   onset near 0.45 V then could not be resolved. 10 pF or 1 nF on VIN moved
+   the stop to later times, and a vertex every 0.2 us on the ramp let the
+   held-off run through but stopped the working circuit at 37.6 us, where
+   the loop takes over from the current limit near 1.18 V after a 1 us step.
+   The quiescent current is a DC figure, so the bench now takes the
+   regulating operating point, as the load_regulation bench does, and
+   keeps its guards on VOUT and the VREF pin current. It reads 96.06 uA at
+   tt (``signoff sim signoff/weldo.toml quiescent --corner tt``) against
+   96.4 uA from the 2 ms transient before, and start-up stays with the
+   startup bench.
+
 Trimmed error above 6 mV
    trimmed_err_high misses its 6 mV at every corner, three attempts:
 
