@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function flow model
+.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function flow model trim_ends
 
 all: rtl layout
 
@@ -81,3 +81,16 @@ noise: all
 # the regulator model at the typical corner, beside its transistor PSR run; curves in model.json
 model: all
 	signoff sim signoff/weldo.toml model --corner tt --out build/signoff/model
+
+# the locked stability, PSR, start-up and status rows at trim codes -16 and +15, with VREF scaled
+# so that VOUT targets 1.20 V in start-up and status (1.035 at -16, 0.9672 at +15); CI's time
+# cannot hold them, so their results are recorded in the design notes. Fails on any row missed.
+TRIM_ENDS = build/signoff/trim_ends
+CORNERS = tt,ss_cold,ff_hot
+trim_ends: all
+	signoff sim signoff/weldo.toml loop_gain psr --corner $(CORNERS) --at trim=-16,15 --out $(TRIM_ENDS)/loop
+	signoff sim signoff/weldo.toml startup --corner $(CORNERS) --at trim=-16 --at vref_scale=1.035 --at tend=0.2m --out $(TRIM_ENDS)/startup_low
+	signoff sim signoff/weldo.toml startup --corner $(CORNERS) --at trim=15 --at vref_scale=0.9672 --at tend=0.2m --out $(TRIM_ENDS)/startup_high
+	signoff sim signoff/weldo.toml startup_vddd_absent --corner $(CORNERS) --at trim=15 --out $(TRIM_ENDS)/startup_vddd_absent_high
+	signoff sim signoff/weldo.toml status --corner tt --at trim=-16 --at vref_scale=1.035 --out $(TRIM_ENDS)/status_low
+	signoff sim signoff/weldo.toml status --corner tt --at trim=15 --at vref_scale=0.9672 --out $(TRIM_ENDS)/status_high

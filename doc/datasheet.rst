@@ -437,9 +437,9 @@ the code and runs VIN 3.0 and 3.6 V, load 0 and 20 mA and −40, 27 and
      - 6.70 / −1.06 mV
      -
    * - Model bound, max / min
-     - MODEL_TT
-     - MODEL_SS
-     - MODEL_FF
+     - 6.70 / −3.06 mV
+     - 6.15 / −3.14 mV
+     - 8.28 / −3.23 mV
      -
    * - trim_step_min, trim_step_max
      - 0.995, 1.131
@@ -468,9 +468,24 @@ the row stays open on signoff/pending with that figure.
 The model (model/weldo.py, model bench) bounds the trimmed error by half a
 nominal step, the drift from 27 °C to −40 or 105 °C at 10 mA and 3.3 V, the
 line term over 0.3 V and the load term from 10 mA to 0 or 20 mA, without
-mismatch. MODEL_COMPARE
+mismatch (model bench, the same run as the electrical characteristics).
+Against the trim bench's runs without mismatch, its high bound lies 1.44 mV
+above at tt, 0.51 mV below at ss_cold and 1.58 mV above at ff_hot, and its
+low bound 0.5 to 2.2 mV lower. The model takes half a nominal step at the
+trim point where a run keeps its own residual, up to half of the 2.6 mV
+drawn step either way, and it adds every term at its worst sign, while in
+the circuit the cold drift and the full load partly cancel. Neither carries
+mismatch, which adds 2.0 to 2.4 mV at 3σ in the trim bench.
 
-END_CODES
+At the end codes the regulator keeps its locked rows (``make trim_ends``,
+commit COMMIT_TE; design notes, Trim end codes): the phase margin is at
+least 57.7° (ss_cold, 0.47 µF, 20 mA, code −16) against 59.5° untrimmed,
+PSR at 100 kHz at least 59.85 dB at 1 mA and 58.00 dB at 20 mA (ff_hot,
+code +15), and a start-up with VREF scaled for 1.20 V peaks at 1.201 V and
+settles within 1.56 mV. With VDDD at 0 V the code reads 00000 and the
+start-up peaks at 1.201 V and settles within 1.59 mV at every corner, in CI.
+The status sequence at tt accepts 1.20 V and rejects 1.15 and 1.25 V at
+both end codes STATUS_DS.
 
 Electrical characteristics
 --------------------------
@@ -497,19 +512,19 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - VOUT − 1.20 V, mean + 3σ of 20 samples, VIN 3.0 and 3.6 V, 0 and
        20 mA, −40, 27 and 105 °C
      - ≤ 30 mV
-     - 7.66 mV
+     - 8.35 mV
      - ss_cold, 105 °C
      - extracted core
    * - output_error_low
      - as above, mean − 3σ
      - ≥ −30 mV
-     - −10.97 mV
+     - −12.06 mV
      - ff_hot, −40 °C
      - extracted core
    * - output_error_high_stretch, output_error_low_stretch
      - as above
      - ±15 mV (stretch)
-     - 7.66, −10.97 mV
+     - 8.35, −12.06 mV
      - ss_cold, ff_hot
      - extracted core
    * - load_regulation
@@ -521,25 +536,25 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - psr_1ma
      - 100 kHz, 1 mA, 1 µF
      - ≥ 45 dB
-     - 60.23 dB
+     - 60.13 dB
      - ff_hot
      - extracted core
    * - psr_20ma
      - 100 kHz, 20 mA, 1 µF
      - ≥ 45 dB
-     - 58.49 dB
+     - 58.43 dB
      - ff_hot
      - extracted core
    * - psr_1ma_stretch, psr_20ma_stretch
      - as above
      - ≥ 60 dB (stretch)
-     - 60.23, 58.49 dB (20 mA misses)
+     - 60.13, 58.43 dB (20 mA misses)
      - ff_hot
      - extracted core
    * - undershoot
      - load step 0.1 to 20 mA in 1 µs, 1 µF
      - ≤ 80 mV
-     - 5.77 mV
+     - 5.85 mV
      - ff_hot
      - extracted core
    * - short_circuit
@@ -557,7 +572,7 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - ilim_stable
      - peak-to-peak short-circuit current over its mean, settled
      - ≤ 10 %
-     - 0.00003 %
+     - 0.00002 %
      - tt
      - extracted core
    * - status_accepts_1v20
@@ -574,46 +589,47 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - every corner
      - extracted core and RTL
    * - quiescent
-     - VIN current 2 ms after the ramp, no load, test block off
+     - VIN current at the regulating operating point, no load, test block
+       off
      - ≤ 120 µA
-     - 96.4 µA
+     - QUIESCENT
      - tt
      - extracted core
    * - phase_margin
      - loop opened at the divider, 0.47 and 1 µF, 0, 1, 5 and 20 mA
      - ≥ 45°
-     - 67.2°
+     - 59.5°
      - tt, 0.47 µF, 20 mA
      - extracted core
    * - startup_overshoot
      - 10 µs VIN ramp, 0.47 and 1 µF
      - ≤ 1.30 V
      - 1.201 V
-     - ff_hot, 1 µF
+     - ff_hot, 0.47 µF
      - extracted core
    * - startup_settles
      - VOUT error 1 ms after the ramp
      - ≤ 30 mV
-     - 1.50 mV
-     - ff_hot, 1 µF
+     - 1.59 mV
+     - ff_hot, 0.47 µF
      - extracted core
    * - bias_startup
      - bias current within 10 % of its final value
      - ≤ 20 µs
-     - 17.1 µs
+     - 16.8 µs
      - ff_hot
      - extracted core
    * - function_typical
      - largest VOUT deviation, load toggling 2 to 18 mA at 1 MHz, ripple
        on VIN
      - ≤ 30 mV
-     - 4.95 mV
+     - 5.04 mV
      - tt
      - extracted core
    * - function
      - as above, every corner
      - ≤ 30 mV
-     - 4.95 mV
+     - 5.04 mV
      - tt
      - extracted core
    * - model_psr_agreement
@@ -673,6 +689,37 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - 0.115 ns
      - fast
      - OpenROAD
+   * - trimmed_err_high
+     - VOUT − 3·VREF after a trim at 27 °C, 3.3 V and 10 mA, mean + 3σ of
+       20 samples, VIN 3.0 and 3.6 V, 0 and 20 mA, −40, 27 and 105 °C
+     - ≤ 6 mV (project's)
+     - 8.69 mV, missed, out of reach
+     - tt
+     - extracted core
+   * - trimmed_err_low
+     - as above, mean − 3σ
+     - ≥ −6 mV (project's)
+     - −4.45 mV
+     - ss_cold
+     - extracted core
+   * - trim_step_min, trim_step_max
+     - the 31 trim steps at 27 °C, 3.3 V and 10 mA, in steps of 2.4 mV
+     - 0.5 to 1.5 (project's)
+     - 0.988, 1.142
+     - ss_cold, ff_hot
+     - extracted core
+   * - trim_range_low, trim_range_high
+     - VOUT at codes −16 and +15 against code 00000
+     - ≤ −3.0 %, ≥ +3.0 % (project's)
+     - −3.27, +3.27 %
+     - ss_cold
+     - extracted core
+   * - startup_overshoot_vddd_absent, startup_settles_vddd_absent
+     - start-up with VDDD at 0 V and TRIM driven to −16, 0.47 and 1 µF
+     - ≤ 1.30 V, ≤ 30 mV (project's)
+     - 1.201 V, 1.59 mV
+     - ff_hot, 0.47 µF
+     - extracted core
 
 The drawn blocks are judged alone by their own configurations in the same
 run, after extraction, with 20 mismatch samples at every corner. The
@@ -697,9 +744,10 @@ feeds it from the drawn weldo_bias.
      - ≤ 15,000 µm²
      - 11,224 µm²
    * - signoff/weldo_divider.toml
-     - divider_ratio, ratio error, mean ± 3σ
+     - divider_ratio, ratio error at code 00000, mean ± 3σ
      - ±0.17 %
-     - −0.162 %
+     - −0.061 / +0.069 % (tt), −0.060 / +0.070 % (ss_cold), −0.067 /
+       +0.063 % (ff_hot)
    * - signoff/weldo_pass.toml
      - pass_ratio_error_pct, 100·(I_pass/(150·I_sense) − 1) at 40 mA with
        VOUT at 0 V and both drains at VIN, mean ± 3σ

@@ -1210,6 +1210,72 @@ Trimmed error above 6 mV
 Special runs
 ------------
 
+Trim end codes
+   ``make trim_ends`` runs the locked stability, PSR and start-up rows at
+   trim codes -16 and +15 at every corner, the start-up with VDDD at 0 V at
+   code +15 (CI runs it at -16; with VDDD at 0 V the trim sources hold every
+   bit at 0 V, so both codes give one circuit), and the status sequence with
+   its three rows at both codes at tt. Start-up and status scale VREF so
+   that VOUT targets 1.20 V (1.035 at -16, 0.9672 at +15), and the
+   start-ups end at 200 us. The sweep takes about 25 minutes on 8 cores, so
+   CI leaves it out. Every row is met in the run at commit COMMIT_TE:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, worst at each corner
+        - Code
+        - tt
+        - ss_cold
+        - ff_hot
+      * - phase_margin, 0.47 and 1 uF, 0 to 20 mA
+        - -16 / +15
+        - 57.8 / 60.7 deg
+        - 57.7 / 60.4 deg
+        - 61.3 / 63.4 deg
+      * - psr_1ma
+        - -16 / +15
+        - 64.52 / 63.21 dB
+        - 66.71 / 64.59 dB
+        - 60.33 / 59.85 dB
+      * - psr_20ma
+        - -16 / +15
+        - 62.19 / 60.69 dB
+        - 63.28 / 60.77 dB
+        - 58.83 / 58.00 dB
+      * - startup_overshoot
+        - -16 / +15
+        - 1.200 / 1.200 V
+        - 1.200 / 1.200 V
+        - 1.201 / 1.201 V
+      * - startup_settles
+        - -16 / +15
+        - 0.06 / 0.26 mV
+        - 0.11 / 0.51 mV
+        - 1.52 / 1.56 mV
+      * - bias_startup
+        - -16 / +15
+        - 10.8 / 10.7 us
+        - 15.6 / 15.5 us
+        - 17.6 / 16.3 us
+      * - startup_overshoot_vddd_absent, startup_settles_vddd_absent
+        - +15
+        - 1.200 V, 0.16 mV
+        - 1.200 V, 0.32 mV
+        - 1.201 V, 1.59 mV
+      * - status_accepts_1v20, status_rejects_1v15, status_rejects_1v25
+        - -16 / +15
+        - STATUS_TE
+        -
+        -
+
+   The worst phase margin, 57.7 degrees at ss_cold, 0.47 uF and 20 mA with
+   code -16 (the highest tap, TP31), lies 1.8 degrees below the untrimmed
+   worst of 59.5 degrees. The PSR stretch
+   aims of 60 dB miss at ff_hot as they do untrimmed (59.85 dB at 1 mA and
+   58.00 dB at 20 mA at code +15); the stretch rows gate nothing.
+
+
 Crossing runs
    ``make crossings`` runs the shortest bench of each block once at four
    corners that cross the specification's ranges: ss_cold_high (ss, -40 C,

@@ -229,7 +229,8 @@ bench, row or run that covers the fault in this project.
        reason that its bench drives VOUT from its own source, so the
        corner's VIN reaches nothing.
      - ea_offset and divider_ratio at every corner, 20 samples
-       (divider_ratio -0.162 % at 3 sigma, every corner)
+       (divider_ratio -0.067 to +0.070 % at 3 sigma over the corners, the
+       divider with its trim taps)
    * - DR-22
      - Output noise was 70 to 87 uV rms from 10 Hz to 100 kHz, the flicker
        noise of stage 1's pair and mirror, and a 40 um pair alone cut the
@@ -269,10 +270,11 @@ bench, row or run that covers the fault in this project.
        feed-forward capacitor goes to TP15, where the string holds it.
        Positive codes lower the tap. The bleed compresses the range by about
        0.03 % of itself. Design notes, Trim DAC.
-     - startup_overshoot and startup_settles at codes -16 and +15 and with
-       VDDD at 0 V, every corner; status_accepts_trim_low and
-       status_accepts_trim_high at tt; phase_margin_trim_ends and the PSR
-       rows at both end codes
+     - startup_overshoot_vddd_absent and startup_settles_vddd_absent at
+       every corner in CI (1.201 V and 1.59 mV at worst, ff_hot); ``make
+       trim_ends`` for the phase margin, PSR and start-up rows at codes -16
+       and +15 at every corner and the status sequence at both codes at tt
+       (design notes, Trim end codes)
    * - DR-26
      - Start-up charges COUT at the limit with stage 1 dead, so a rule that
        kept the start-up path off VG while the limit acts would leave stage

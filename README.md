@@ -47,41 +47,57 @@ The datasheet, doc/datasheet.rst, lists every row of the specification with
 its limit, its worst figure, the corner where it falls and whether it comes
 from the model, the transistors or the routed sequencer. Its figures come
 from the whole run `signoff run signoff/weldo.toml` that `.ci/run` makes in a
-fresh clone with an empty HOME, which ends in SIGNOFF PASS with every row
-met. weldo_bias, weldo_ea, weldo_divider and weldo_pass are drawn, and every bench
-simulates their extraction (capacitance only). The other blocks are
-schematics with estimated wire loads.
+fresh clone with an empty HOME. That run ends in SIGNOFF OPEN: every row of
+the specification is met, and the one row that misses, the project's
+trimmed_err_high, stands on `signoff/pending` with its best figure and the
+records of three attempts that show it out of reach. weldo_bias, weldo_ea,
+weldo_divider and weldo_pass are drawn, and every bench simulates their
+extraction (capacitance only). The other blocks are schematics with
+estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 7.66, −10.97 mV | ss_cold 105 °C, ff_hot −40 °C |
+| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 8.35, −12.06 mV | ss_cold 105 °C, ff_hot −40 °C |
 | load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 5.45 mV | ff_hot |
-| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 60.23, 58.49 dB | ff_hot |
-| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 5.77 mV | ff_hot |
-| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.11 to 45.06 mA | ss_cold, ff_hot |
+| psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 60.13, 58.43 dB | ff_hot |
+| undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 5.85 mV | ff_hot |
+| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.11 to 45.06 mA | ss_cold |
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
-| quiescent (test block off) | ≤ 120 µA | 96.4 µA | tt |
-| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 67.2° | tt, 0.47 µF, 20 mA |
-| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.201 V, 1.50 mV, 17.1 µs | ff_hot |
-| function_typical, function | ≤ 30 mV | 4.95 mV (tt), 4.95 mV | tt |
+| quiescent (test block off) | ≤ 120 µA | QUIESCENT | tt |
+| phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 59.5° | tt, 0.47 µF, 20 mA |
+| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.201 V, 1.59 mV, 16.8 µs | ff_hot |
+| function_typical, function | ≤ 30 mV | 5.04 mV (tt), 5.04 mV | tt |
 | model_psr_agreement | ≤ 3 dB | 0.098 dB | ff_hot |
 | hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 107.5 mA, 0.341 µs | ss_cold, 20 mA |
-| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.079 to 1.129 | tt, ff_hot |
+| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.079 to 1.129 | tt |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
+| trimmed_err_high (after trim, mean + 3σ, 20 samples) | ≤ 6 mV | 8.69 mV, missed, out of reach | tt |
+| trimmed_err_low (after trim, mean − 3σ, 20 samples) | ≥ −6 mV | −4.45 mV | ss_cold |
+| trim_step_min, trim_step_max (in 2.4 mV steps) | 0.5 to 1.5 | 0.988, 1.142 | ss_cold, ff_hot |
+| trim_range_low, trim_range_high | ≤ −3.0 %, ≥ +3.0 % | −3.27, +3.27 % | ss_cold |
+| startup_overshoot_vddd_absent, startup_settles_vddd_absent | 1.30 V, 30 mV | 1.201 V, 1.59 mV | ff_hot |
 
 The output error's stretch row (±15 mV) is met. The PSR stretch aim of
-60 dB is met at 1 mA (60.23 dB) and missed at 20 mA, ff_hot (58.49 dB): the
+60 dB is met at 1 mA (60.13 dB) and missed at 20 mA, ff_hot (58.43 dB): the
 redesigned amplifier's gain no longer rises at ff_hot, and the drawn bias
 couples a little supply ripple in. The stretch row gates nothing, and the
 miss is listed in `signoff/pending`. The drawn blocks' own configurations end
 in SIGNOFF PASS: ea_offset −2.22 to +1.03 mV over the three corners (±3.3 mV,
 20 samples; −2.39 to +1.52 mV with 100 samples, run before the bias's
 shield routing), ea_area 11,224 µm²
-(≤ 15,000 µm²), divider_ratio −0.162 % (±0.17 %) and pass_ratio_error_pct
+(≤ 15,000 µm²), divider_ratio −0.067 to +0.070 % at mean ± 3σ over the corners (±0.17 %) and pass_ratio_error_pct
 −3.80 % (±8 %). Output noise from 10 Hz to 100 kHz is 38.6 to 48.6 µV rms
-over the corners at 1 and 20 mA (`make noise`, from .noise), under the 50 µV
-aim. Anything still open is listed, with its reason, in
+over the corners at 1 and 20 mA (`make noise`, from .noise, run before the
+trim divider), under the 50 µV aim.
+
+After a trim at 27 °C, 3.3 V and 10 mA, each sample spreads about 8 mV over
+line, load and temperature, and the 2.6 mV step's quantisation adds a sigma
+of 0.7 mV, so the trimmed error above three times VREF reaches 8.2 to
+8.7 mV at mean + 3σ against the project's 6 mV aim; below, −4.1 to −4.5 mV
+holds. The trim rows at the end codes −16 and +15 (stability, PSR, start-up
+and the status sequence) run in `make trim_ends`, whose results are in
+doc/design_notes.rst. Anything still open is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -123,6 +139,7 @@ make plots       # the datasheet's plots at tt in doc/plots/ (model PSR and nois
 make model       # the model bench at tt, with its curves in build/signoff/model/spec/model/tt/model.json
 make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
 make swsoa       # short circuit, start-up and status at ff_hot with the kit's SWSOA = 1; not run in CI
+make trim_ends   # stability, PSR, start-up and status at trim codes -16 and +15; not run in CI
 ```
 
 The psr_sweep and noise benches feed no row, so `signoff run` leaves them out.
