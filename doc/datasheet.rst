@@ -478,14 +478,14 @@ the circuit the cold drift and the full load partly cancel. Neither carries
 mismatch, which adds 2.0 to 2.4 mV at 3σ in the trim bench.
 
 At the end codes the regulator keeps its locked rows (``make trim_ends``,
-commit COMMIT_TE; design notes, Trim end codes): the phase margin is at
+commit 7289c7c; design notes, Trim end codes): the phase margin is at
 least 57.7° (ss_cold, 0.47 µF, 20 mA, code −16) against 59.5° untrimmed,
 PSR at 100 kHz at least 59.85 dB at 1 mA and 58.00 dB at 20 mA (ff_hot,
 code +15), and a start-up with VREF scaled for 1.20 V peaks at 1.201 V and
 settles within 1.56 mV. With VDDD at 0 V the code reads 00000 and the
 start-up peaks at 1.201 V and settles within 1.59 mV at every corner, in CI.
 The status sequence at tt accepts 1.20 V and rejects 1.15 and 1.25 V at
-both end codes STATUS_DS.
+both end codes.
 
 Electrical characteristics
 --------------------------
@@ -910,7 +910,10 @@ loop's dominant pole. Every parameter comes from block runs at the corner
 (model/open_loop.sp and model/pass.sp). The model also bounds the output
 error from the operating point's systematic error, stage 1's offset and the
 divider's mismatch from the kit's matching coefficients, and the line and
-load terms.
+load terms. After trim it bounds the error by half a step, the drift over
+temperature at the trim condition (model/drift.sp, an operating point at
+10 mA and 3.3 V at −40, 27 and 105 °C), and the line and load terms taken
+from the trim condition (Output trim).
 
 Sequencer
 ---------

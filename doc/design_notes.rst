@@ -1207,6 +1207,26 @@ Trimmed error above 6 mV
    row stays open with its best figure, 8.23 to 8.69 mV, on signoff/pending
    and in the row's out_of_reach records; trimmed_err_low is met.
 
+CI time with the drawn trim divider
+   The extracted weldo_divider now holds 153 devices (62 tree switches, the
+   decoder's inverters and pull-downs, 47 step and 6 arm pieces, the bleed)
+   and 1320 parasitic capacitors, against five resistors before, and every
+   whole-circuit bench simulates it. A status run at tt took 508 s alone
+   (the deck of the CI run at commit 1856e33, rerun by ngspice), against
+   321 s inside the CI run before the trim divider, and the CI run at
+   1856e33 spent 2881 s in the whole-circuit spec check. Three ways to
+   speed the runs did not hold: ngspice's KLU solver stopped the status
+   run at 2 us with "timestep too small" at the trim sources' branch (with
+   B-sources too); a 500 ns step cap in the status run saved 5 % (485 s);
+   and a DC sweep of the code for the trim search took 120 s against about
+   130 s for 32 operating points, coarser code steps took longer and at a
+   whole-code step one code landed in the unstarted state. A full nodeset
+   lets the operating point converge without gmin stepping (1.5 s against
+   6.9 s), but it names the extracted cells' internal nets, which change
+   with every layout. The trim end-code sweeps moved to ``make trim_ends``
+   (Special runs); the rest stays in CI, which took CI_WALL (README, Sign-off),
+   above the 30 minutes that the trim issue aimed at.
+
 Special runs
 ------------
 
@@ -1217,8 +1237,8 @@ Trim end codes
    bit at 0 V, so both codes give one circuit), and the status sequence with
    its three rows at both codes at tt. Start-up and status scale VREF so
    that VOUT targets 1.20 V (1.035 at -16, 0.9672 at +15), and the
-   start-ups end at 200 us. The sweep takes about 25 minutes on 8 cores, so
-   CI leaves it out. Every row is met in the run at commit COMMIT_TE:
+   start-ups end at 200 us. The sweep took 22 min 52 s on 8 cores (82 CPU
+   minutes), so CI leaves it out. Every row is met in the run at commit 7289c7c:
 
    .. list-table::
       :header-rows: 1
@@ -1265,7 +1285,7 @@ Trim end codes
         - 1.201 V, 1.59 mV
       * - status_accepts_1v20, status_rejects_1v15, status_rejects_1v25
         - -16 / +15
-        - STATUS_TE
+        - accepted, rejected, rejected at both codes
         -
         -
 

@@ -157,9 +157,9 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | rtl/ | the sequencer, and the wrapper that ngspice loads through d_cosim |
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
-| benches/ | one ngspice deck a bench, and the shared fixture |
+| benches/ | one ngspice deck a bench, the shared fixture and board, and the trim search (trim.py with its deck trim.sp) |
 | layout/ | the Magic scripts of weldo_bias, weldo_ea, weldo_divider and weldo_pass, their shared drawing primitives, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), the locked limits and the pending list |
 | model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
-| doc/ | the datasheet, design review, design notes, the plot script and the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) |
+| doc/ | the datasheet, design review, design notes, the plot script, the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) and, in doc/attempts, the records of the three attempts on a row out of reach |
 | tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of the model, of the flow's report reader, of rules.py and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
