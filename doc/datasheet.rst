@@ -592,7 +592,7 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - VIN current at the regulating operating point, no load, test block
        off
      - ≤ 120 µA
-     - QUIESCENT
+     - 96.06 µA
      - tt
      - extracted core
    * - phase_margin

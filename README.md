@@ -63,7 +63,7 @@ estimated wire loads.
 | undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 5.85 mV | ff_hot |
 | short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.11 to 45.06 mA | ss_cold |
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
-| quiescent (test block off) | ≤ 120 µA | QUIESCENT | tt |
+| quiescent (test block off) | ≤ 120 µA | 96.06 µA | tt |
 | phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 59.5° | tt, 0.47 µF, 20 mA |
 | startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.201 V, 1.59 mV, 16.8 µs | ff_hot |
 | function_typical, function | ≤ 30 mV | 5.04 mV (tt), 5.04 mV | tt |
