@@ -413,7 +413,7 @@ trim bench (benches/trim.py) does this for each mismatch sample, then holds
 the code and runs VIN 3.0 and 3.6 V, load 0 and 20 mA and −40, 27 and
 105 °C. The steps are in units of the nominal 2.4 mV (0.2 % of 1.20 V).
 
-.. list-table:: Trim bench, extracted core, 20 samples (``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot --samples 20``, commit 1856e33)
+.. list-table:: Trim bench, extracted core, 20 samples (``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot --samples 20``, commit a0a29cf)
    :header-rows: 1
 
    * - Figure
@@ -473,9 +473,9 @@ Against the trim bench's runs without mismatch, its high bound lies 1.44 mV
 above at tt, 0.51 mV below at ss_cold and 1.58 mV above at ff_hot, and its
 low bound 0.5 to 2.2 mV lower. The model takes half a nominal step at the
 trim point where a run keeps its own residual, up to half of the 2.6 mV
-drawn step either way, and it adds every term at its worst sign, while in
-the circuit the cold drift and the full load partly cancel. Neither carries
-mismatch, which adds 2.0 to 2.4 mV at 3σ in the trim bench.
+drawn step either way, and it adds every term at its worst sign as if they
+met at one point, where the bench reads twelve points of one circuit.
+Neither carries mismatch, which adds 2.1 to 2.5 mV at 3σ in the trim bench.
 
 At the end codes the regulator keeps its locked rows (``make trim_ends``,
 commit 7289c7c; design notes, Trim end codes): the phase margin is at
@@ -491,7 +491,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below was made by ``signoff run signoff/weldo.toml`` inside
-``.ci/run``, in a fresh clone of the project with an empty HOME, and is the
+``.ci/run``, in a fresh clone of the project at commit 65ee345 with an empty
+HOME, and is the
 worst over the corners that the row runs at. "Extracted core" means that
 weldo_bias, weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
 extracted with capacitance, and the other blocks from their schematics with

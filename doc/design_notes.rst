@@ -544,8 +544,8 @@ to the code that the nominal step of 2.4 mV predicts and walks one code at a
 time until it holds the code nearest three times VREF at the pin, the target
 of the accuracy bench. The script checks that the chosen code has the
 smallest error of those tried and that the next code beyond the target was
-tried too. With that code it runs one DC sweep of a control voltage at -40,
-27 and 105 C. The sweep walks supply and load from 3.0 V and no load to
+tried too. With that code it runs one DC sweep of a control voltage at each of
+-40, 27 and 105 C. The sweep walks supply and load from 3.0 V and no load to
 20 mA, then to 3.6 V, then back to no load, each leg continuous so that each
 point converges from the last, and the script reads the twelve corners of
 supply, load and temperature. The nominal run, without mismatch, tries all
@@ -553,13 +553,15 @@ supply, load and temperature. The nominal run, without mismatch, tries all
 
 Every operating point needs ngspice's dynamic gmin stepping, which costs
 about 4 s a code, so a mismatch sample takes about 30 s alone and the
-nominal run about 150 s. A DC sweep of the code itself, which would reuse
-each solution for the next, failed to converge from code to code, and a
-coarser supply and load sweep (0.1 V steps of the control voltage) took
+nominal run about 150 s. A DC sweep of the code itself in steps of 0.05,
+which reuses each solution for the next, still needed gmin stepping at
+twelve of the decoder's transitions and took 120 s against about 130 s for
+the 32 operating points; whole-code steps took 248 s and left code -6 in
+the unstarted state. A coarser supply and load sweep (0.1 V steps of the control voltage) took
 longer than the 0.02 V one, as each point needed more iterations.
 
 ``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot --samples
-20`` at commit 1856e33, the extracted core:
+20`` at commit a0a29cf, the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -606,10 +608,13 @@ step is 0.22 % of VOUT, so most steps read 1.1. trimmed_err_low is met at
 every corner and trimmed_err_high is missed at every corner (Failures and
 fixes, Trimmed error above 6 mV). The spread within one sample, about 8 mV,
 is set by the untrimmable terms: the load regulation from 0 to 20 mA (about
-4 mV), the drift over temperature and the line term. The trim point at
-10 mA sits inside that span, but the hot, light-load end rises further
-above it than the heavy-load end falls below, so a sample trimmed to zero
-error at 10 mA spans about -1.7 to +6.2 mV. The step's quantisation moves
+4 mV), the drift over temperature and the line term. In every sample the
+highest point is at 105 C, 3.6 V and no load and the lowest at -40 C,
+3.0 V and 20 mA. In the nominal tt run the load moves VOUT from +2.3 to
++2.5 mV at no load to -1.7 to -1.5 mV at 20 mA at 27 C, heat adds about
+2.8 mV at no load and cold takes about 0.8 mV at full load, so the spread
+lies mostly above the trim point and the samples span -1.7 to +6.3 mV on
+average. The step's quantisation moves
 both ends together by up to half a step, a sigma of about 0.7 mV, which is
 most of the sigma in the table.
 
@@ -1214,17 +1219,18 @@ CI time with the drawn trim divider
    whole-circuit bench simulates it. A status run at tt took 508 s alone
    (the deck of the CI run at commit 1856e33, rerun by ngspice), against
    321 s inside the CI run before the trim divider, and the CI run at
-   1856e33 spent 2881 s in the whole-circuit spec check. Three ways to
+   1856e33 spent 2881 s in the whole-circuit spec check, with other
+   simulations beside it on the machine for part of that time. Three ways to
    speed the runs did not hold: ngspice's KLU solver stopped the status
    run at 2 us with "timestep too small" at the trim sources' branch (with
    B-sources too); a 500 ns step cap in the status run saved 5 % (485 s);
    and a DC sweep of the code for the trim search took 120 s against about
-   130 s for 32 operating points, coarser code steps took longer and at a
-   whole-code step one code landed in the unstarted state. A full nodeset
+   130 s for 32 operating points (Trim search). A full nodeset
    lets the operating point converge without gmin stepping (1.5 s against
    6.9 s), but it names the extracted cells' internal nets, which change
    with every layout. The trim end-code sweeps moved to ``make trim_ends``
-   (Special runs); the rest stays in CI, which took CI_WALL (README, Sign-off),
+   (Special runs); the rest stays in CI, which took 2932 s at commit 65ee345
+   (README, Sign-off),
    above the 30 minutes that the trim issue aimed at.
 
 Special runs

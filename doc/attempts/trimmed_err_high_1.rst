@@ -10,7 +10,8 @@ that code is held over VIN 3.0 and 3.6 V, 0 and 20 mA and -40, 27 and
 105 C.
 
 Run: ``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot
---samples 20`` at commit 1856e33, extracted core.
+--samples 20`` at commit a0a29cf, extracted core; the CI run at
+commit 1856e33 gave the same 8.69 mV at tt.
 
 Result: trimmed_err_max_mv 8.69 mV at tt (mean 6.27, sigma 0.81 mV), 8.23 mV
 at ss_cold (6.14, 0.69) and 8.28 mV at ff_hot (6.18, 0.70). Missed.

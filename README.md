@@ -107,15 +107,25 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 1514 s on 8 cores in a fresh clone with an empty HOME, of
-which the whole-circuit configuration's spec check took 1254 s and its
-planted faults 192 s. The project's 151 tests (313 s on `pytest -n auto`)
-run beside the sign-off. Every whole-circuit bench simulates the extracted
-bias, amplifier, divider and pass device (150 pass fingers). The slowest
-bench is status, whose nine runs took up to 321 s each inside that CI run
-(from each run folder's deck and log times under
+`.ci/run` took 2932 s (49 min) on 8 cores in a fresh clone of commit
+65ee345 with an empty HOME, of which the whole-circuit configuration's spec
+check took 2446 s and its planted faults 385 s; the drawn blocks'
+configurations took about a minute. That is above the 30 minutes that the
+trim DAC's issue set; before the trim divider the same CI took 1514 s. The
+project's 166 tests (251 s on `pytest -n auto`) run beside the sign-off.
+Every whole-circuit bench simulates the extracted bias, amplifier, divider
+(with its 62-switch trim tree and decoder) and pass device (150 pass
+fingers), and the drawn trim divider made a status run about 1.6 times
+slower (321 s inside the CI run before it, 508 s alone after; design notes,
+CI time with the drawn trim divider). The
+slowest bench is status, whose nine runs took up to 634 s each inside that
+CI run (from each run folder's deck and log times under
 build/signoff/weldo/spec/status), because the sequencer runs through d_cosim
-for 360 µs of transient. A 2-core machine needs roughly an hour and a half.
+for 360 µs of transient; then short_circuit (63 runs), accuracy (180 runs)
+and trim (63 runs, up to 191 s each), which together with status make about
+80 % of the 18,500 s that the spec check's runs took. A 2-core machine needs
+roughly three hours. The trim end-code sweep (`make trim_ends`) took
+22 min 52 s on 8 cores and runs outside CI.
 
 ## Set-up and use
 
