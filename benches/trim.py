@@ -25,6 +25,7 @@ NUMBER = r"([-+0-9.eE]+)"
 CODE_LINE = re.compile(rf"^code {NUMBER} {NUMBER} {NUMBER}$")
 CHOSEN_LINE = re.compile(rf"^chosen {NUMBER}$")
 POINT_LINE = re.compile(rf"^point {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER}$")
+LINES = {"code": CODE_LINE, "chosen": CHOSEN_LINE, "point": POINT_LINE}
 
 
 class TrimError(Exception):
@@ -50,13 +51,10 @@ def parse(text):
     for raw in text.splitlines():
         line = raw.strip()
         head = line.split(" ", 1)[0]
-        if head not in ("code", "chosen", "point"):
+        if head not in LINES:
             continue
-        for pattern in (CODE_LINE, CHOSEN_LINE, POINT_LINE):
-            match = pattern.match(line)
-            if match:
-                break
-        else:
+        match = LINES[head].match(line)
+        if not match:
             raise TrimError(f"unreadable line '{line}'")
         values = [number(group) for group in match.groups()]
         if head == "code":
@@ -65,11 +63,9 @@ def parse(text):
             codes[whole(values[0], "tried")] = (values[1], values[2])
         elif head == "chosen":
             chosen = whole(values[0], "chosen")
-        elif pattern is POINT_LINE:
+        else:
             temp, supply, load, vout, target = values
             points[(temp, supply, load)] = vout - target
-        else:
-            raise TrimError(f"unreadable line '{line}'")
     if chosen is None:
         raise TrimError("no chosen code")
     expected = {(t, s, i) for t in TEMPERATURES for s in SUPPLIES for i in LOADS}

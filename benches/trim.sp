@@ -34,9 +34,13 @@ let seen = vector(32)*0
 * every code, or a walk from the code that the nominal step predicts; the error is taken
 * against three times VREF at the pin, as in the accuracy bench, and lines carry VOUT and
 * 3 VREF in uV from 1.2 V to keep their digits
+let c = 0
 if $?sweep_all
   let c = -16
-  while c lt 16
+end
+let walking = 1
+while walking
+  if seen[c + 16] eq 0
     alter vcode dc = c
     op
     let vo = (v(vout) - 1.2)*1e6
@@ -46,29 +50,19 @@ if $?sweep_all
     let vo = {$opplot}.vo
     let vr = {$opplot}.vr
     echo "code $&c $&vo $&vr"
-    if abs(vo - vr) lt abs(best_err)
+    let volts[c + 16] = vo - vr
+    let seen[c + 16] = 1
+  end
+  if $?sweep_all
+    if abs(volts[c + 16]) lt abs(best_err)
       let best = c
-      let best_err = vo - vr
+      let best_err = volts[c + 16]
     end
     let c = c + 1
-  end
-else
-  let c = 0
-  let walking = 1
-  while walking
-    if seen[c + 16] eq 0
-      alter vcode dc = c
-      op
-      let vo = (v(vout) - 1.2)*1e6
-      let vr = (3*v(vref) - 1.2)*1e6
-      set opplot = $curplot
-      setplot const
-      let vo = {$opplot}.vo
-      let vr = {$opplot}.vr
-      echo "code $&c $&vo $&vr"
-      let volts[c + 16] = vo - vr
-      let seen[c + 16] = 1
+    if c gt 15
+      let walking = 0
     end
+  else
     if abs(volts[c + 16]) le abs(best_err)
       let best = c
       let best_err = volts[c + 16]
