@@ -20,7 +20,7 @@ build/weldo_seq_cosim.vvp: rtl/weldo_seq_cosim.sv rtl/weldo_seq.sv
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds build/layout/weldo_bias.gds
+layout: build/layout/weldo_ea.gds build/layout/weldo_divider.gds build/layout/weldo_pass.gds build/layout/weldo_bias.gds build/extracted/weldo_pass.merged.spice
 
 # magic runs in build/layout and leaves out the resistors' marker layers, which resistor_marks.py adds
 build/layout/%.magic.gds: layout/%.tcl layout/primitives.tcl
@@ -33,6 +33,12 @@ build/layout/%.magic.gds: layout/%.tcl layout/primitives.tcl
 
 build/layout/%.gds: build/layout/%.magic.gds layout/resistor_marks.py
 	$(PYTHON) layout/resistor_marks.py $< $@
+
+# the whole circuit simulates the pass device's extraction with its parallel fingers merged;
+# signoff extract writes Magic's netlist, the same that weldo_pass's own configuration judges
+build/extracted/weldo_pass.merged.spice: build/layout/weldo_pass.gds layout/merge_parallel.py
+	signoff extract signoff/weldo_pass.toml weldo_pass
+	$(PYTHON) layout/merge_parallel.py build/extracted/weldo_pass.spice $@
 
 # pictures of the drawn cells for the datasheet, committed under doc/plots
 layout_plots: layout

@@ -13,27 +13,16 @@ xc vout 0 cpart c=1u
 iload vout 0 0
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
 .control
-let errs = vector(42)
-let good = 0
-let k = 0
-foreach vs 3.0 3.6
-  alter vsup dc = $vs
-  dc iload 0 20m 1m
-  if k eq 0
-    let v0 = v(vout)[0]
-    echo "vout_start_v = $&v0"
-  end
-  let e = v(vout) - 3*v(vref)
-  let ib = -i(vref)
-  foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-    if (abs(e[$n]) lt 0.03) and (ib[$n] gt 50n)
-      let good = good + 1
-    end
-    let errs[k] = e[$n]*1000
-    let k = k + 1
-  end
-end
-if good eq 42
+* VIN swept inside the load's 1 mA steps, so that each point starts from a close one and
+* 3.6 V needs no operating point of its own from scratch; 42 points, 3.0 V and no load first
+dc vsup 3.0 3.6 0.6 iload 0 20m 1m
+let vo = v(vout)
+let v0 = vo[0]
+echo "vout_start_v = $&v0"
+let errs = (vo - 3*v(vref))*1000
+let ib = -i(vref)
+let ok = (abs(errs) lt 30) and (ib gt 50n)
+if (length(ok) eq 42) and (mean(ok) eq 1)
   let emax = maximum(errs)
   let emin = minimum(errs)
   echo "err_max_mv = $&emax"

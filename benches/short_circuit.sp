@@ -23,7 +23,10 @@ vforce force 0 0.9
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) i(vshort) i(vhold) v(xdut.xcore.xilim.fast)
-tran 20n 60u
+* 100 ns caps the step in the quiet spans; the truncation-error control follows every edge and
+* any ringing of the limit loop (a limit capacitor of 0.05 to 0.73 pF at ss_cold rings at 74 to
+* 85 % ripple, the same with this cap as with 20 ns; design notes, Short-circuit step cap)
+tran 20n 60u 0 100n
 meas tran vstart find v(vout) at=4u
 meas tran vref0 find v(vref) at=4u
 meas tran iref0 find i(vref) at=4u

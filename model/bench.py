@@ -27,13 +27,14 @@ def simulate(folder, deck, params, header, netlist):
     lines += [f".param {name}={value!r}" for name, value in params.items()]
     lines += body[1:]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    # ngspice's notes and the models' warnings go to stderr, which broke into the figure lines
+    # on one stream (a run read "ref_op" for "vref_op")
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise weldo.ModelError(f"ngspice failed in {folder} (exit {result.returncode})")
-    for line in text.splitlines():
+    for line in (text + (folder / "run.err").read_text(errors="replace")).splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "aborted" in lowered or "timestep too small" in lowered:
             raise weldo.ModelError(f"ngspice in {folder}: {line.strip()}")
