@@ -16,7 +16,10 @@ vshort sn 0 0
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) i(vsup)
-tran 1n 15u 0 5n
+* 10 ns caps the step (5 ns before): every figure of the twelve runs at the three corners came
+* out within 0.01 mA and 1 ns of the 5 ns runs, and the truncation-error control sets the step
+* at the short's edge (design notes, CI time mended)
+tran 1n 15u 0 10n
 meas tran vstart find v(vout) at=2.9u
 meas tran vref0 find v(vref) at=2.9u
 meas tran iref0 find i(vref) at=2.9u

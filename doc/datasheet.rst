@@ -495,7 +495,8 @@ Every figure below was made by ``signoff run signoff/weldo.toml`` inside
 HOME, and is the
 worst over the corners that the row runs at. "Extracted core" means that
 weldo_bias, weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
-extracted with capacitance, and the other blocks from their schematics with
+extracted with capacitance (weldo_pass with its parallel fingers merged into nine instances
+since commit 29fb016; design notes, Pass fingers merged), and the other blocks from their schematics with
 estimated wire loads (signoff's own table calls this "on the schematic",
 because four blocks have no layout). "Model" means model/weldo.py fed by block runs of
 the extracted core at the same corner. Noise figures come from ``.noise``.

@@ -657,12 +657,14 @@ a copy of the project, listed as a [[fault]] with the row that must fail.
      - the sequencer's short step passes on ILIM_OK alone, without WIN_LO_OK
        low
      - logic_bench
-   * - trim_offset_binary
+   * - trim_offset_binary (signoff/weldo_divider.toml)
      - the trim decoder reads TRIM[4:0] as offset binary, its fifth inverter
        pair wired like the lower four, in the netlist and the drawn divider
        alike, so code 00000 gives the output of code -16 and the output falls
        by the whole range between codes -1 and 0
-     - trim_step_min
+     - divider_ratio (+3.49 % at tt against 0.17 %); until commit 29fb016
+       the whole circuit's trim_step_min, which caught it in the CI run at
+       commit 65ee345
 
 Failures and fixes
 ------------------
@@ -1232,6 +1234,92 @@ CI time with the drawn trim divider
    (Special runs); the rest stays in CI, which took 2932 s at commit 65ee345
    (README, Sign-off),
    above the 30 minutes that the trim issue aimed at.
+
+CI time mended
+   The runs were measured one bench at a time at tt (``signoff sim
+   signoff/weldo.toml BENCH --corner tt --samples 0``, each run's time from
+   its folder) and profiled with ngspice's ``rusage all``. Device evaluation
+   took three quarters of every Newton iteration, and the operating point of
+   each analysis took about 1000 iterations of gmin stepping. Four changes
+   hold, and none changes a circuit, a limit or a row:
+
+   * Pass fingers merged (below): a status run at tt took 261 s against
+     384 s, and a short-circuit run 39 s against 50 s, side by side with the
+     same deck on the unmerged netlist.
+   * The accuracy bench sweeps VIN inside the load's 1 mA steps, one DC
+     analysis instead of two, so 3.6 V starts from the solution at 3.0 V:
+     1379 Newton iterations against 2944, err_max_mv -0.093502 against
+     -0.093511 at tt.
+   * The short-circuit transient caps its step at 100 ns instead of 20 ns
+     (Short-circuit step cap, below): 1437 time points against 3708, the
+     same ishort_ma (39.6369) and fast_threshold_ratio (1.10504) at tt.
+   * The trim decoder fault is planted in signoff/weldo_divider.toml and
+     caught by divider_ratio on the drawn divider alone (+3.49 % at tt,
+     ``signoff sim signoff/weldo_divider.toml divider_ratio --corner tt
+     --samples 0`` on a patched copy), since the whole circuit's
+     trim_step_min needed the trim bench's 32 operating points a corner
+     while every other core idled at the end of the run. .ci/run also runs
+     the drawn blocks' configurations beside the whole circuit's.
+
+   Three more did not hold. A nodeset of the 202 schematic-named nets of
+   the accuracy deck (the extraction keeps the schematic's net names) let
+   its operating point converge in 14 iterations at tt against 1005. With
+   the DUT's 175 of them, taken at tt, the accuracy sweep at ff_hot and
+   105 C took 512 iterations against 1311, but at ss_cold and -40 C its
+   points fell back to gmin stepping again and again (36,459 iterations
+   against 1958). A 10 mV then 1 mV sweep
+   of the fast path's threshold took as long as the single 1 mV sweep,
+   because its operating point, with VOUT held at 0.1 V, dominates. A DC
+   sweep of the trim code, with the bits moving linearly between codes in
+   0.05 steps, fell back to gmin stepping at many points, as Trim search
+   found. A 0.2 us step cap on the start-up bench stopped with "timestep
+   too small" at ss_cold with 0.47 uF, as 0.5 us had at tt, so that bench
+   keeps 0.1 us. The clean-clone CI run at commit 29fb016 took 1755 s on 8
+   cores: the whole circuit's spec check 1528 s (2446 s at 65ee345) and its
+   faults 210 s, of which the kick fault's twelve hard-short runs, two at a
+   time, took all. The hard-short bench then capped its step at 10 ns
+   instead of 5 ns: the twelve runs at the three corners gave the same
+   peaks within 0.01 mA and the same excess times, in two thirds of the
+   time (``signoff sim signoff/weldo.toml hard_short --corner
+   tt,ss_cold,ff_hot --samples 0``).
+
+Pass fingers merged
+   Magic extracts each of the pass device's 150 fingers, its four sense
+   fingers and its dummies as one instance, 161 PSP evaluations at every
+   Newton iteration of every whole-circuit run. ``make layout`` runs
+   ``signoff extract`` on signoff/weldo_pass.toml and layout/merge_parallel.py
+   merges the instances that share gate, bulk, sizes and junction areas and
+   whose drain and source are the same two nets in either order, into nine
+   instances with m; signoff/weldo.toml names the result as weldo_pass's
+   extracted netlist, and signoff checks it against the schematic and
+   Magic's capacitance. The kit scales current, charge and the threshold
+   mismatch with m, so the merged device is the same device; only the width
+   and length mismatch (3 nm each) is drawn once for all fingers of a group,
+   a wider spread than the drawn device has. weldo_pass's own configuration
+   still judges Magic's netlist as it is. The short-circuit deck at tt gave
+   ishort_ma 39.6369 mA and fast_threshold_ratio 1.10504 on both netlists.
+   Since the mismatch draws follow the netlist's order, every
+   sample of the whole circuit draws new values from its seed: in the CI
+   run at commit 29fb016 fast_threshold_ratio spans 1.063 to 1.145 at mean
+   +/- 3 sigma (1.079 to 1.129 at 65ee345), trimmed_err_high reads 8.99 mV
+   at tt (8.69), and every row that was met is met.
+
+Short-circuit step cap
+   The limit loop rang once at ss_cold (Limit amplifier ringing). With the
+   limit capacitor cut from 40 um square to 6, 10, 16 and 22 um (0.05 to
+   0.73 pF) in the deck of ``signoff sim signoff/weldo.toml short_circuit
+   --corner ss_cold --samples 0``, the loop rings at 84.7, 81.0, 74.2 and
+   81.5 % ripple with the 20 ns step cap and at 84.7, 81.0, 74.2 and 81.4 %
+   with 100 ns, so the truncation-error control follows the ringing and the
+   wider cap hides none of it.
+
+Model bench lines broken by warnings
+   The model bench sent ngspice's standard error into the same log as its
+   figure lines, and in one run at tt a resistor model's warning broke into
+   the line "vref_op = 0.399905", which the bench then read as "ref_op" and
+   failed with "no value for vref_op". model/bench.py now keeps standard
+   error in run.err, as the trim bench does, and still fails on any error
+   line in either.
 
 Special runs
 ------------

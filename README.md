@@ -142,7 +142,8 @@ make function    # the main job: the whole circuit with a toggling load at the t
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA at every corner, with its five largest sources; not run in CI
-make layout      # weldo_bias, weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/
+make layout      # weldo_bias, weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/, and
+                 # the pass device's extraction with its parallel fingers merged (build/extracted/)
 make flow        # weldo_seq through OpenROAD into build/flow/, with its route and slack figures
 make layout_plots  # the pictures of the drawn cells in doc/plots/
 make plots       # the datasheet's plots at tt in doc/plots/ (model PSR and noise, transients); not run in CI
@@ -168,8 +169,8 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
 | benches/ | one ngspice deck a bench, the shared fixture and board, and the trim search (trim.py with its deck trim.sp) |
-| layout/ | the Magic scripts of weldo_bias, weldo_ea, weldo_divider and weldo_pass, their shared drawing primitives, the resistor-layer step, the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
+| layout/ | the Magic scripts of weldo_bias, weldo_ea, weldo_divider and weldo_pass, their shared drawing primitives, the resistor-layer step, the parallel-finger merge of the pass device's extraction (merge_parallel.py), the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), the locked limits and the pending list |
 | model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
 | doc/ | the datasheet, design review, design notes, the plot script, the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) and, in doc/attempts, the records of the three attempts on a row out of reach |
-| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of the model, of the flow's report reader, of rules.py and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
+| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of the model, of the flow's report reader, of rules.py, of the finger merge and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
