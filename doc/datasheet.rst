@@ -413,7 +413,7 @@ trim bench (benches/trim.py) does this for each mismatch sample, then holds
 the code and runs VIN 3.0 and 3.6 V, load 0 and 20 mA and −40, 27 and
 105 °C. The steps are in units of the nominal 2.4 mV (0.2 % of 1.20 V).
 
-.. list-table:: Trim bench, extracted core, 20 samples (``signoff sim signoff/weldo.toml trim --corner tt,ss_cold,ff_hot --samples 20``, commit a0a29cf)
+.. list-table:: Trim bench, extracted core, 20 samples (``signoff run signoff/weldo.toml`` in the CI run at commit 5e65cdf)
    :header-rows: 1
 
    * - Figure
@@ -422,14 +422,14 @@ the code and runs VIN 3.0 and 3.6 V, load 0 and 20 mA and −40, 27 and
      - ff_hot
      - Limit
    * - trimmed_err_max_mv, mean + 3σ
-     - 8.69 mV
-     - 8.23 mV
-     - 8.28 mV
+     - 8.99 mV
+     - 8.10 mV
+     - 8.24 mV
      - ≤ 6 mV, missed
    * - trimmed_err_min_mv, mean − 3σ
-     - −4.17 mV
-     - −4.45 mV
-     - −4.13 mV
+     - −4.11 mV
+     - −4.43 mV
+     - −4.12 mV
      - ≥ −6 mV
    * - Trimmed error without mismatch, max / min
      - 5.26 / −2.58 mV
@@ -461,7 +461,7 @@ After trim, one sample spreads about 8 mV over line, load and temperature:
 the load regulation from 0 to 20 mA gives about 4 mV of it, and the output
 rises more at the hot, light-load end than it falls at full load. The step's
 quantisation moves the whole spread by up to half a step. The trimmed error
-above 3·VREF misses its 6 mV aim by 2.2 to 2.7 mV; the design notes
+above 3·VREF misses its 6 mV aim by 2.1 to 3.0 mV; the design notes
 (Failures and fixes, Trimmed error above 6 mV) record the three attempts, and
 the row stays open on signoff/pending with that figure.
 
@@ -491,7 +491,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below was made by ``signoff run signoff/weldo.toml`` inside
-``.ci/run``, in a fresh clone of the project at commit 65ee345 with an empty
+``.ci/run``, in a fresh clone of the project at commit 5e65cdf with an empty
 HOME, and is the
 worst over the corners that the row runs at. "Extracted core" means that
 weldo_bias, weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
@@ -514,19 +514,19 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - VOUT − 1.20 V, mean + 3σ of 20 samples, VIN 3.0 and 3.6 V, 0 and
        20 mA, −40, 27 and 105 °C
      - ≤ 30 mV
-     - 8.35 mV
+     - 7.86 mV
      - ss_cold, 105 °C
      - extracted core
    * - output_error_low
      - as above, mean − 3σ
      - ≥ −30 mV
-     - −12.06 mV
+     - −11.43 mV
      - ff_hot, −40 °C
      - extracted core
    * - output_error_high_stretch, output_error_low_stretch
      - as above
      - ±15 mV (stretch)
-     - 8.35, −12.06 mV
+     - 7.86, −11.43 mV
      - ss_cold, ff_hot
      - extracted core
    * - load_regulation
@@ -568,7 +568,7 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
    * - short_circuit_3sigma
      - as above, mean ± 3σ of 20 samples
      - 30 to 60 mA
-     - 34.11 to 45.06 mA
+     - 35.53 to 44.79 mA
      - ss_cold, ff_hot
      - extracted core
    * - ilim_stable
@@ -658,8 +658,8 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - fast path's threshold over the settled limit of the same sample,
        mean ± 3σ of 20 samples
      - 1.05 to 1.16
-     - 1.079 to 1.129
-     - tt, ff_hot
+     - 1.063 to 1.145
+     - ss_cold, ff_hot
      - extracted core
    * - logic_bench
      - failed checks of the sequencer's self-checking testbench
@@ -695,13 +695,13 @@ the extracted core at the same corner. Noise figures come from ``.noise``.
      - VOUT − 3·VREF after a trim at 27 °C, 3.3 V and 10 mA, mean + 3σ of
        20 samples, VIN 3.0 and 3.6 V, 0 and 20 mA, −40, 27 and 105 °C
      - ≤ 6 mV (project's)
-     - 8.69 mV, missed, out of reach
+     - 8.99 mV, missed, out of reach
      - tt
      - extracted core
    * - trimmed_err_low
      - as above, mean − 3σ
      - ≥ −6 mV (project's)
-     - −4.45 mV
+     - −4.43 mV
      - ss_cold
      - extracted core
    * - trim_step_min, trim_step_max

@@ -1212,7 +1212,11 @@ Trimmed error above 6 mV
    A half-size step would cut the quantisation sigma to 0.35 mV but needs
    64 codes for the same range, a sixth TRIM bit the plan does not have. The
    row stays open with its best figure, 8.23 to 8.69 mV, on signoff/pending
-   and in the row's out_of_reach records; trimmed_err_low is met.
+   and in the row's out_of_reach records; trimmed_err_low is met. Since the
+   pass fingers were merged the samples draw new values, and the CI run at
+   commit 5e65cdf reads 8.99 mV at tt, 8.10 at ss_cold and 8.24 at ff_hot
+   (trimmed_err_low -4.11, -4.43 and -4.12 mV), which signoff/pending now
+   gives.
 
 CI time with the drawn trim divider
    The extracted weldo_divider now holds 153 devices (62 tree switches, the
@@ -1281,7 +1285,9 @@ CI time mended
    instead of 5 ns: the twelve runs at the three corners gave the same
    peaks within 0.01 mA and the same excess times, in two thirds of the
    time (``signoff sim signoff/weldo.toml hard_short --corner
-   tt,ss_cold,ff_hot --samples 0``).
+   tt,ss_cold,ff_hot --samples 0``). The clean-clone CI run at commit 5e65cdf took
+   1587 s: spec check 1443 s, faults 129 s, every row as at 29fb016 but
+   hard_short_peak (107.489 against 107.484 mA).
 
 Pass fingers merged
    Magic extracts each of the pass device's 150 fingers, its four sense

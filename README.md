@@ -57,11 +57,11 @@ estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 8.35, −12.06 mV | ss_cold 105 °C, ff_hot −40 °C |
+| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 7.86, −11.43 mV | ss_cold 105 °C, ff_hot −40 °C |
 | load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 5.45 mV | ff_hot |
 | psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 60.13, 58.43 dB | ff_hot |
 | undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 5.85 mV | ff_hot |
-| short_circuit, short_circuit_3sigma | 30 to 60 mA | 34.11 to 45.06 mA | ss_cold |
+| short_circuit, short_circuit_3sigma | 30 to 60 mA | 35.53 to 44.79 mA | ss_cold |
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
 | quiescent (test block off) | ≤ 120 µA | 96.06 µA | tt |
 | phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 59.5° | tt, 0.47 µF, 20 mA |
@@ -69,11 +69,11 @@ estimated wire loads.
 | function_typical, function | ≤ 30 mV | 5.04 mV (tt), 5.04 mV | tt |
 | model_psr_agreement | ≤ 3 dB | 0.098 dB | ff_hot |
 | hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 107.5 mA, 0.341 µs | ss_cold, 20 mA |
-| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.079 to 1.129 | tt |
+| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.063 to 1.145 | ss_cold, ff_hot |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
-| trimmed_err_high (after trim, mean + 3σ, 20 samples) | ≤ 6 mV | 8.69 mV, missed, out of reach | tt |
-| trimmed_err_low (after trim, mean − 3σ, 20 samples) | ≥ −6 mV | −4.45 mV | ss_cold |
+| trimmed_err_high (after trim, mean + 3σ, 20 samples) | ≤ 6 mV | 8.99 mV, missed, out of reach | tt |
+| trimmed_err_low (after trim, mean − 3σ, 20 samples) | ≥ −6 mV | −4.43 mV | ss_cold |
 | trim_step_min, trim_step_max (in 2.4 mV steps) | 0.5 to 1.5 | 0.988, 1.142 | ss_cold, ff_hot |
 | trim_range_low, trim_range_high | ≤ −3.0 %, ≥ +3.0 % | −3.27, +3.27 % | ss_cold |
 | startup_overshoot_vddd_absent, startup_settles_vddd_absent | 1.30 V, 30 mV | 1.201 V, 1.59 mV | ff_hot |
@@ -93,9 +93,9 @@ trim divider), under the 50 µV aim.
 
 After a trim at 27 °C, 3.3 V and 10 mA, each sample spreads about 8 mV over
 line, load and temperature, and the 2.6 mV step's quantisation adds a sigma
-of 0.7 mV, so the trimmed error above three times VREF reaches 8.2 to
-8.7 mV at mean + 3σ against the project's 6 mV aim; below, −4.1 to −4.5 mV
-holds. The trim rows at the end codes −16 and +15 (stability, PSR, start-up
+of 0.7 mV, so the trimmed error above three times VREF reaches 8.1 to
+9.0 mV at mean + 3σ against the project's 6 mV aim (CI run at 5e65cdf); below,
+−4.1 to −4.4 mV holds. The trim rows at the end codes −16 and +15 (stability, PSR, start-up
 and the status sequence) run in `make trim_ends`, whose results are in
 doc/design_notes.rst. Anything still open is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -107,25 +107,23 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 2932 s (49 min) on 8 cores in a fresh clone of commit
-65ee345 with an empty HOME, of which the whole-circuit configuration's spec
-check took 2446 s and its planted faults 385 s; the drawn blocks'
-configurations took about a minute. That is above the 30 minutes that the
-trim DAC's issue set; before the trim divider the same CI took 1514 s. The
-project's 166 tests (251 s on `pytest -n auto`) run beside the sign-off.
-Every whole-circuit bench simulates the extracted bias, amplifier, divider
-(with its 62-switch trim tree and decoder) and pass device (150 pass
-fingers), and the drawn trim divider made a status run about 1.6 times
-slower (321 s inside the CI run before it, 508 s alone after; design notes,
-CI time with the drawn trim divider). The
-slowest bench is status, whose nine runs took up to 634 s each inside that
-CI run (from each run folder's deck and log times under
-build/signoff/weldo/spec/status), because the sequencer runs through d_cosim
-for 360 µs of transient; then short_circuit (63 runs), accuracy (180 runs)
-and trim (63 runs, up to 191 s each), which together with status make about
-80 % of the 18,500 s that the spec check's runs took. A 2-core machine needs
-roughly three hours. The trim end-code sweep (`make trim_ends`) took
-22 min 52 s on 8 cores and runs outside CI.
+`.ci/run` took 1587 s (26 min 27 s) on 8 cores in a fresh clone of commit
+5e65cdf with an empty HOME, of which the whole-circuit configuration's spec
+check took 1443 s and its planted faults 129 s; the drawn blocks'
+configurations and the project's 172 tests (258 s on `pytest -n auto`) run
+beside it. The whole-circuit benches simulate the extracted bias, amplifier,
+divider (with its 62-switch trim tree and decoder) and pass device, whose
+161 extracted fingers `make layout` merges into nine instances with m
+(design notes, Pass fingers merged). The slowest bench is status, whose nine
+runs took up to 324 s each inside that CI run (from each run folder's deck
+and log times under build/signoff/weldo/spec/status), because the sequencer
+runs through d_cosim for 360 µs of transient; status, short_circuit (63
+runs), accuracy (180 runs) and trim (63 runs, up to 117 s each) took 80 % of
+the 10,750 s that the spec check's runs took. A 2-core machine needs roughly
+an hour and a half. The CI run at commit 65ee345 took 2932 s before the
+changes in the design notes (CI time mended). The trim end-code sweep
+(`make trim_ends`) took 22 min 52 s on 8 cores at commit 7289c7c and runs
+outside CI.
 
 ## Set-up and use
 
