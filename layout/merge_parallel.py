@@ -20,12 +20,12 @@ SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 def merge(lines):
     """Return the netlist lines with parallel fingers merged, and the counts before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     fingers = 0
     for line in lines:
         words = line.split()
         if not words or words[0][0] not in "xX" or len(words) < 6 or "=" in words[5]:
-            out.append(("line", line))
+            out.append(line)
             continue
         drain, gate, source, bulk, model = words[1:6]
         params = dict(word.split("=", 1) for word in words[6:])
@@ -37,20 +37,20 @@ def merge(lines):
         key = (drain, gate, source, bulk, model, tuple(sorted(params.items())))
         if key not in groups:
             groups[key] = 0
-            order.append(key)
-            out.append(("device", key))
+            out.append(key)
         groups[key] += 1
         fingers += 1
     merged = []
-    for kind, item in out:
-        if kind == "line":
+    names = {key: f"XM{number}" for number, key in enumerate(groups)}
+    for item in out:
+        if isinstance(item, str):
             merged.append(item)
         else:
             drain, gate, source, bulk, model, params = item
-            words = [f"XM{order.index(item)}", drain, gate, source, bulk, model]
+            words = [names[item], drain, gate, source, bulk, model]
             words += [f"{key}={value}" for key, value in params] + [f"m={groups[item]}"]
             merged.append(" ".join(words))
-    return merged, fingers, len(order)
+    return merged, fingers, len(groups)
 
 
 def main(source, target):
