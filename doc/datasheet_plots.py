@@ -51,13 +51,13 @@ def read_wrdata(path):
     return dict(zip(names, numpy.array(rows).T))
 
 
-def simulate(bench, vectors, at=None):
-    """Runs a bench at the corner, then each of its assembled decks again with VECTORS written out.
+def simulate(bench, vectors, at=None, config="signoff/weldo.toml"):
+    """Runs a bench of CONFIG at the corner, then each of its assembled decks again with VECTORS written out.
 
     Returns {run folder name: {vector: values}}, with the time in "time".
     """
     out = Path("build") / "plots" / bench
-    command = ["signoff", "sim", "signoff/weldo.toml", bench, "--corner", CORNER, "--samples", "0",
+    command = ["signoff", "sim", config, bench, "--corner", CORNER, "--samples", "0",
                "-j", "2", "--out", str(out)]
     if at:
         command += ["--at", at]
@@ -131,6 +131,26 @@ def load_step():
     axes[1, 0].set_ylabel("Load current (mA)")
     axes[1, 0].set_xlabel("Time (us)")
     save(plot, "load_step")
+
+
+def ret_load_step():
+    runs = simulate("ret_load_step", ["v(vret)", "@iload[current]"], at="cret=100p,1n",
+                    config="signoff/weldo_ret.toml")
+    plot, axes = figure(2, 2, height_ratios=[2, 1], sharey="row")
+    for column, (start, label) in enumerate([(95, "10 uA to 1 mA in 1 us"), (195, "1 mA to 10 uA in 1 us")]):
+        for index, (name, cret) in enumerate([("100p", "100 pF"), ("1n", "1 nF")]):
+            data = runs[f"{CORNER}_cret_{name}"]
+            time = data["time"] * 1e6
+            window = (time >= start) & (time <= start + 35)
+            axes[0, column].plot(time[window], data["v(vret)"][window], color=f"C{index}", label=cret)
+            if index == 0:
+                axes[1, column].plot(time[window], data["@iload[current]"][window] * 1e3, color="C2")
+        axes[0, column].set_title(f"weldo_ret, {label}, {CORNER}", fontsize=10)
+        axes[1, column].set_xlabel("Time (us)")
+    axes[0, 0].set_ylabel("VRET (V)")
+    axes[1, 0].set_ylabel("Load current (mA)")
+    axes[0, 0].legend(loc="lower right")
+    save(plot, "ret_load_step")
 
 
 def startup():
@@ -278,7 +298,7 @@ def noise():
     save(plot, "noise")
 
 
-FIGURES = [psr, noise, load_step, startup, short_and_recovery, status]
+FIGURES = [psr, noise, load_step, ret_load_step, startup, short_and_recovery, status]
 
 
 def main(names):

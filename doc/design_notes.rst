@@ -1327,6 +1327,131 @@ Model bench lines broken by warnings
    error in run.err, as the trim bench does, and still fails on any error
    line in either.
 
+Retention regulator
+-------------------
+
+weldo_ret's follower is one hv NMOS device of 40 fingers of 10 um at
+L = 0.45 um, with VRET at 1.20 V and the body at VSS. Its gate, from a DC
+sweep of the device alone at each corner with VIN at the corner's value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VG at 10 uA
+     - VG at 1 mA
+     - VG - VRET change, 10 uA to 1 mA
+     - gm at 2 uA (20 um device)
+   * - tt (3.3 V)
+     - 1.911 V
+     - 2.118 V
+     - 0.208 V
+     - 57.0 uS
+   * - ss_cold (3.0 V)
+     - 2.041 V
+     - 2.219 V
+     - 0.179 V
+     - 70.5 uS
+   * - ff_hot (3.6 V)
+     - 1.765 V
+     - 2.011 V
+     - 0.246 V
+     - 46.3 uS
+
+At 1 mA and ss_cold the gate sits 0.78 V below VIN. A 100 um device (ten
+fingers) moves by 0.27 to 0.35 V over the same load range, and a 1200 um one
+gained nothing in the idealised step runs (96 against 91 mV of undershoot at
+ff_hot with 100 pF), as its gate takes more of the twins' charge. At no load
+the follower carries the divider's 1.5 uA and stage 1's 0.17 uA, so with
+1.05 nF its output pole is near 6 kHz at ff_hot, 7 kHz at tt and 9 kHz at
+ss_cold (gm of the 20 um device at 2 uA, scaled to 1.67 uA as weak inversion
+allows). A loop that crossed below that pole would hold VG
+still through a 1 us step, and the follower alone would let VRET fall by the
+full Vgs change above.
+
+The transient path is a pair of capacitive twins. CUP and CDN (0.35 pF each)
+turn a change of VRET into a current, which a 10:1 copy multiplies onto Y,
+and Y reaches VG through CC (6 pF). Against VG's 1 pF and the pass gate, the
+twins act as a proportional path from VRET to VG beside the amplifier's
+integral one, so the loop is a PI controller. Two real poles with a flat gain K keep at least
+180 - 2 atan(sqrt(K - 1)) degrees wherever they lie, which is why the
+twins' gain is held to a few and the twins run at 42 nA a diode with 0.44 uA
+copies. Every figure of this section and the next was measured with ad hoc
+decks at tt, ss_cold and ff_hot around idealised blocks (an ideal
+integrator for the amplifier) or around the netlists, then with ``signoff
+sim signoff/weldo_ret.toml BENCH --corner C``.
+
+Failures and fixes in weldo_ret
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sense-following buffer latched
+   The first cut followed weldo: an hv PMOS buffer onto VG whose pull-up
+   grew with a 1:40 sense copy of the follower, mirrored 4:1 into the
+   buffer. With the loop idealised, VRET went into a relaxation oscillation
+   of 0.4 to 0.75 V peak to peak at 1 mA and 1 nF at every corner. The buffer's and the follower's subthreshold slopes are alike,
+   so the positive loop through the sense copy reaches a gain of one as the
+   copy's share of the pull-up grows. At 16:1 it stayed stable, but the
+   undershoot was 85 to 128 mV over the corners against 141 to 211 mV with
+   no transient path. The buffer was dropped and the amplifier drives VG.
+
+Twins on VG lost the operating point
+   Fed straight into VG, the twins' copies (0.2 uA each in that run) differ
+   by some percent, and only the amplifier's transconductance holds VG's DC
+   balance. In the idealised runs VRET sat 17 mV low with 3 uS and 0.1 uA
+   copies, and 94 to 178 mV low with 0.4 uS and 0.2 uA copies. Y now reaches VG through CC and rests near VRET through RY
+   (4 Mohm), so the copies' difference (28 nA at tt) flows into VRET and
+   never into VG.
+
+Twins' gain against phase margin
+   In the idealised runs with 0.5 pF twins, 10 nA diodes and 1.5 pF at VG,
+   the undershoot was 63 to 118 mV and the phase margin 43 degrees at
+   ff_hot, no load and 100 pF. With 3 pF at VG the margin rose to 58 degrees
+   and the undershoot to 137 mV. Diodes at 40 nA with 0.35 pF twins gave at
+   least 61 degrees and at most 84 mV, since it is the diode's own pole that
+   lags the step. The twins run at the bias's 42 nA, with 1 pF at VG.
+
+VIN ramp through the pull-up twin
+   CUP first took charge from the drain of a PMOS diode at VIN. The 10 us
+   VIN ramp moved that node with VIN, so CUP, with some 0.2 V/us across it,
+   fed the diode about 0.1 uA and its copy about 1 uA into Y (estimated
+   from CUP and the copy ratio). Y rose by 1.2 V at tt, and VRET peaked at 1.43 V at ff_hot with
+   100 pF. CUP now draws on the source of MUC, an hv NMOS whose gate sits two
+   diodes above VSS, and MUC's drain current is copied from VIN; Y is also
+   clamped to VRET within a diode drop. The peak is 1.25 V at ff_hot.
+
+Start-up kick stopped too early
+   A detector on VRET ended the start-up kick near 0.6 V, and at ss_cold
+   VRET stalled near 0.85 V for some 40 us while VG crept up, and was not
+   settled 100 us after the ramp. Half copies of both stage-1
+   loads ended the kick as soon as the tail ran, which left stage 1's 0.17 uA
+   to slew VG and CC, still too slow. The kick now ends only when DR carries
+   about 40 nA, that is once the pair steers part of the tail to VREF's side
+   close to the set point, and VRET settles at every corner.
+
+Common-gate twin cost phase margin
+   The common-gate pull-up twin adds the pole of its PMOS diode with the
+   gates of its 10:1 copy. With 2 um by 2 um copies the margin fell to 35
+   degrees at 1 nF and 0.1 mA. Copies of 1 um by 1 um and twins of 0.35 pF
+   instead of 0.5 pF bring it to 50 degrees at worst (ff_hot, 1 nF, 1 mA),
+   and the steps stay at 47 to 64 mV.
+
+Twins' rest current
+   The twins draw about 0.52 uA from VIN at rest (the pull-up copy's
+   0.44 uA, which the pull-down copy returns to VSS, and two 42 nA diodes,
+   from the operating point at tt), nothing from VRET, and none of it
+   reaches VG. With a quarter of that current (``signoff sim
+   signoff/weldo_ret.toml ret_load_step`` and ret_loop_gain at tt and ff_hot
+   on a copy with the three bias outputs at 0.5 um) the phase margin held at
+   50 degrees, but the steps reached 80 to 89 mV against at most 64 mV, so
+   the bias's full 42 nA stays and the quiescent current is 2.5 uA at tt
+   against the 5 uA budget.
+
+Loop-gain bench lost its operating point
+   ngspice drops the vectors of the operating-point plot once the AC
+   analysis runs, so the bench's first guard failed with "vector vret0 is
+   not available". The guard's values go into a vector made before the
+   operating point, as in weldo's loop-gain bench.
+
 Special runs
 ------------
 

@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. Each fault below was shown with a worked case at
 the worst corner. Later cases from a second reading of the plan are listed as
 DR-10 to DR-13, and DR-14 to DR-18 come from a review of the first cut. DR-19
-to DR-23 and DR-29 come from a review of the built specification, and DR-25
+to DR-23 and DR-29 come from a review of the built specification, and DR-24
 to DR-28 from a review of the plan for the work beyond it. The last column names the
 bench, row or run that covers the fault in this project.
 
@@ -256,6 +256,25 @@ bench, row or run that covers the fault in this project.
        loaded start-up time from that run.
      - ``signoff sim signoff/weldo.toml startup --at rload=60 --at cout=1u``
        (43.0 to 54.9 us with 1 uF), datasheet
+   * - DR-24
+     - weldo_ret cannot answer a 10 uA to 1 mA step in 1 us with its loop
+       alone. At no load its follower's output pole with 1 nF sits near 6 to
+       9 kHz, a 45 degree loop crosses below it, VG stands still through the
+       step, and VRET falls until the follower carries 1 mA at a fixed VG,
+       116 to 188 mV, and rises as much on the release.
+     - high
+     - A transient path that draws no current from its own signal at rest:
+       capacitive twins. CUP and CDN (0.35 pF) turn a dip or a rise of VRET
+       into a current through a common-gate pull-up side and a diode
+       pull-down side, 10:1 copies move Y, and Y reaches VG through CC
+       (6 pF), so the twins' rest currents (0.44 uA each) never reach VG's DC
+       balance. The amplifier integrates, the twins add a proportional path,
+       and the loop is a PI controller with the margin measured with the
+       twins in. The 100 mV targets stay. Design notes, Retention regulator.
+     - ret_undershoot_mv and ret_overshoot_mv at 100 pF and 1 nF at every
+       corner; ret_phase_margin at 0, 0.1 and 1 mA with 100 pF and 1 nF at
+       every corner, the loop opened where the divider and the twins sense
+       VRET; the planted fault ret_cc_to_vret
    * - DR-25
      - The trim tree can leave VFB with no DC path. Driven from VDDD, an
        absent VDDD turns every switch off and VFB floats. Driven from VOUT,
