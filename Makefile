@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function flow model trim_ends
+.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function ret_function flow model trim_ends
 
 all: rtl layout
 
@@ -74,6 +74,10 @@ test: rtl
 # the main job: the whole circuit with a toggling load at the typical corner
 function: all
 	signoff sim signoff/weldo.toml function --corner tt
+
+# the retention regulator's main job, with the domain's load toggling at the typical corner
+ret_function:
+	signoff sim signoff/weldo_ret.toml ret_function --corner tt
 
 # PSR from 10 Hz to 10 MHz at 20 mA, slow and cold; no row uses it, so CI leaves it out
 psr_sweep: all
