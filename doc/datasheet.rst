@@ -31,6 +31,9 @@ board. Under the control of the sequencer weldo_seq, a dummy load steps VOUT
 through 0, 5, 10 and 20 mA, a switch shorts VOUT, and a window comparator and
 the current limit's flag are latched into a seven-bit status word.
 
+weldo_ret, a capless 1 mA regulator for the retention domain on the same
+VIN, VSS and VREF pins, is described under Retention regulator.
+
 Block diagram
 -------------
 
@@ -859,6 +862,145 @@ at ss_cold and 47.6 / 48.6 µV at ff_hot from ``.noise`` on the whole
 regulator, within 1 % of the model. The input pair gives most of it, then the
 divider, the bias and the mirror, almost all of the pair's and mirror's
 share as flicker noise.
+
+Retention regulator
+-------------------
+
+weldo_ret keeps a microcontroller's retention domain at 1.20 V beside weldo.
+It shares VIN, VSS and the VREF pin with weldo, holds VRET at three times
+VREF for loads from 0 to 1 mA, and needs no capacitor outside the IP: the
+retention domain brings 100 pF to 1 nF of its own, and weldo_ret holds
+7.7 pF of MIM (5,131 µm² at the kit's typical 1.5 fF/µm²). It draws
+2.53 µA from VIN at no load and tt, its own bias included.
+
+The pass device is a 400 µm hv NMOS follower. The amplifier's first stage,
+an lv PMOS pair with a tail from VRET, compares VRET/3 with VREF, and its hv
+NMOS loads are copied onto VG, one side directly and the other through an hv
+PMOS mirror from VIN, so that VG, with 1 pF and the pass gate, is the loop's
+integrating node. At no load the follower's output pole with 1 nF sits near
+6 to 9 kHz, and a loop that crosses below it cannot answer a 1 µs load step
+(design review, DR-24). Two capacitive twins therefore add a proportional
+path. A dip of VRET draws charge through CUP from the source of a
+common-gate device, a rise pushes charge through CDN into a diode, and
+10:1 copies of both move Y, which reaches VG through CC (6 pF) and rests near
+VRET through 4 MΩ. The twins' rest currents, 0.44 µA a copy, flow between
+VIN, VSS and VRET and never into VG. A beta multiplier at 42 nA a branch,
+with a start-up that carries no current once the core runs, feeds the
+amplifier and the twins. In start-up a kick of 160 nA drives VG until the
+pair steers part of its tail to the VREF side, and a standing 20 nA, which a
+live stage 1 cancels, keeps VG rising while VRET is too low for stage 1.
+
+::
+
+    VIN ──┬────────────────┬─────────────────────────┬──────────────────┐
+          │                │                         │                  │
+    weldo_ret_bias    weldo_ret_ea stage 2     weldo_ret_boost     weldo_ret_pass
+    beta multiplier   hv mirrors, kick ──► VG ◄── CC ── Y ◄── twins   hv NMOS follower
+    and start-up           ▲                              ▲ CUP, CDN   │
+          │ IB_*           │                              │            ▼
+    VREF ─────────► lv PMOS pair (runs from VRET) ◄─ VFB ◄─ weldo_ret_divider ◄─ VRET ─► domain, 100 pF to 1 nF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Range
+     - Description
+   * - VIN
+     - supply
+     - 3.0 to 3.6 V
+     - shared with weldo
+   * - VSS
+     - ground
+     - 0 V
+     - shared with weldo
+   * - VRET
+     - output
+     - 1.20 V, 0 to 1 mA
+     - retention supply, with the domain's own 100 pF to 1 nF
+   * - VREF
+     - input
+     - 0.40 V
+     - weldo's reference pin, sets VRET = 3·VREF, pulled down inside by
+       about 6 nA more
+
+The rows below are the project's own, in signoff/weldo_ret.toml, and every
+figure was made by ``signoff run signoff/weldo_ret.toml`` inside ``.ci/run``
+in a fresh clone of commit cb0760f with an empty HOME, from the schematics
+of weldo_ret's blocks, none of which is drawn yet. That configuration ends in
+SIGNOFF PASS. Each column is the worst over the runs at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ret_error_high, ret_error_low
+     - VRET − 3·VREF, mean ± 3σ of 20 samples, VIN 3.0 and 3.6 V, 0 and
+       1 mA, −40, 27 and 105 °C
+     - ±30 mV
+     - +18.43, −18.81 mV
+     - +19.42, −18.27 mV
+     - +16.82, −19.72 mV
+   * - ret_undershoot_mv
+     - 10 µA to 1 mA in 1 µs, 100 pF and 1 nF
+     - ≤ 100 mV
+     - 52.73 mV
+     - 50.53 mV
+     - 61.09 mV
+   * - ret_overshoot_mv
+     - 1 mA to 10 µA in 1 µs, 100 pF and 1 nF
+     - ≤ 100 mV
+     - 61.48 mV
+     - 59.62 mV
+     - 64.31 mV
+   * - ret_phase_margin
+     - 0, 0.1 and 1 mA, 100 pF and 1 nF, with the twins in the loop
+     - ≥ 45°
+     - 54.1°
+     - 51.0°
+     - 50.0°
+   * - ret_startup_peak
+     - 10 µs VIN ramp, no load, 100 pF and 1 nF, printed only when VRET is
+       within 30 mV of 3·VREF from 100 µs on
+     - ≤ 1.30 V
+     - 1.228 V
+     - 1.216 V
+     - 1.250 V
+   * - ret_iq_ua
+     - VIN current at no load, 300 to 400 µs after the ramp
+     - ≤ 5 µA (tt)
+     - 2.53 µA
+     - 1.54 µA (no limit)
+     - 4.76 µA (no limit)
+   * - ret_function_typical
+     - largest move from 3·VREF, 1 mA wake-ups of 20 µs every 50 µs with
+       1 µs edges, 470 pF, 0.1 V at 100 kHz on VIN
+     - ≤ 100 mV (tt)
+     - 58.25 mV
+     - not run
+     - not run
+
+The quiescent current rises to 4.76 µA at ff_hot, where the bias runs at
+94 nA a branch against 42 nA at tt (its PTAT voltage over rhigh, which falls
+with temperature) and every copy follows, and the divider's rhigh draws more
+too. The planted fault ret_cc_to_vret, which returns CC to VRET, is
+caught by ret_undershoot_mv.
+
+.. figure:: plots/ret_load_step.png
+
+   weldo_ret's load step from 10 µA to 1 mA in 1 µs and back, 100 pF and
+   1 nF, tt (``make plots``, at commit d612751, the circuit of the CI run
+   above). The twins hold VRET within the first microsecond; it then stays
+   some 50 mV off for about 15 µs while Y settles through RY and the
+   amplifier integrates, and is back within 2 mV some 70 µs after each
+   edge.
+
 
 Typical characteristics
 -----------------------

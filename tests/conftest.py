@@ -8,9 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture
-def project_copy(tmp_path):
-    """A copy of the tracked sources, so a test can patch it, with its drawn blocks built."""
+def tracked_copy(tmp_path):
+    """A copy of the tracked sources, so a test can patch it."""
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True,
                            capture_output=True, text=True).stdout.split()
     copy = tmp_path / "weldo"
@@ -18,6 +17,13 @@ def project_copy(tmp_path):
         target = copy / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
+    return copy
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    """A copy of the tracked sources with its drawn blocks built."""
+    copy = tracked_copy(tmp_path)
     subprocess.run(["make", "layout"], cwd=copy, check=True, capture_output=True, text=True)
     return copy
 

@@ -1,10 +1,8 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, apply_patch, run
+from conftest import apply_patch, run, tracked_copy
 
 FIGURES = {
     "ret_accuracy": ["err_max_mv", "err_min_mv"],
@@ -17,15 +15,8 @@ FIGURES = {
 
 @pytest.fixture
 def ret_copy(tmp_path):
-    """A copy of the tracked sources; weldo_ret is simulated from its netlists, so nothing is built."""
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True,
-                           capture_output=True, text=True).stdout.split()
-    copy = tmp_path / "weldo"
-    for name in files:
-        target = copy / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target)
-    return copy
+    """weldo_ret is simulated from its netlists, so its copy needs nothing built."""
+    return tracked_copy(tmp_path)
 
 
 def bench_output(copy, bench):

@@ -41,6 +41,24 @@ amplifier's input on the divider while the switches are dark.
  CLK, RST_N, START ─────────────────────────────────────► weldo_seq (VDDD) ─► STATUS[6:0], DONE
 ```
 
+weldo_ret, a capless retention regulator on the same VIN, VSS and VREF
+pins, keeps a microcontroller's retention domain at 1.20 V for loads up to
+1 mA, with only the domain's own 100 pF to 1 nF at its output and
+2.53 µA from VIN at no load. Its hv NMOS follower is driven by an
+amplifier whose lv first stage runs from VRET, and a pair of capacitive
+twins moves the pass gate within a 1 µs load step, which the slow loop
+alone could not answer.
+
+```
+ VIN ──┬────────────────┬─────────────────────────┬──────────────────┐
+       │                │                         │                  │
+ weldo_ret_bias    weldo_ret_ea stage 2     weldo_ret_boost     weldo_ret_pass
+ beta multiplier   hv mirrors, kick ──► VG ◄── CC ── Y ◄── twins   hv NMOS follower
+ and start-up           ▲                              ▲ CUP, CDN   │
+       │ IB_*           │                              │            ▼
+ VREF ─────────► lv PMOS pair (runs from VRET) ◄─ VFB ◄─ weldo_ret_divider ◄─ VRET ─► domain, 100 pF to 1 nF
+```
+
 ## Results
 
 The datasheet, doc/datasheet.rst, lists every row of the specification with
@@ -78,6 +96,21 @@ estimated wire loads.
 | trim_range_low, trim_range_high | ≤ −3.0 %, ≥ +3.0 % | −3.27, +3.27 % | ss_cold |
 | startup_overshoot_vddd_absent, startup_settles_vddd_absent | 1.30 V, 30 mV | 1.201 V, 1.59 mV | ff_hot |
 
+weldo_ret's configuration, signoff/weldo_ret.toml, holds the project's rows
+for the retention regulator and ends in SIGNOFF PASS in the same CI run (at
+commit cb0760f), on the schematics of its blocks, none of which is drawn
+yet. Its planted fault, the twins' coupling capacitor returned to VRET, is
+caught by ret_undershoot_mv.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| ret_error_high, ret_error_low (mean ± 3σ, 20 samples, 3.0 and 3.6 V, 0 and 1 mA, −40 to 105 °C) | ±30 mV | +19.42, −19.72 mV | ss_cold 105 °C, ff_hot −40 °C |
+| ret_undershoot_mv, ret_overshoot_mv (10 µA to 1 mA in 1 µs and back, 100 pF and 1 nF) | ≤ 100 mV | 61.09, 64.31 mV | ff_hot, 100 pF |
+| ret_phase_margin (0, 0.1 and 1 mA, 100 pF and 1 nF, twins in the loop) | ≥ 45° | 50.0° | ff_hot, 1 nF, 1 mA |
+| ret_startup_peak (10 µs VIN ramp, settled within 100 µs) | ≤ 1.30 V | 1.250 V | ff_hot, 1 nF |
+| ret_iq_ua (no load, from a transient) | ≤ 5 µA | 2.53 µA | tt |
+| ret_function_typical (1 mA wake-ups, 470 pF) | ≤ 100 mV | 58.25 mV | tt |
+
 The output error's stretch row (±15 mV) is met. The PSR stretch aim of
 60 dB is met at 1 mA (60.13 dB) and missed at 20 mA, ff_hot (58.43 dB): the
 redesigned amplifier's gain no longer rises at ff_hot, and the drawn bias
@@ -107,21 +140,23 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 1587 s (26 min 27 s) on 8 cores in a fresh clone of commit
-5e65cdf with an empty HOME, of which the whole-circuit configuration's spec
-check took 1443 s and its planted faults 129 s; the drawn blocks'
-configurations and the project's 172 tests (258 s on `pytest -n auto`) run
-beside it. The whole-circuit benches simulate the extracted bias, amplifier,
-divider (with its 62-switch trim tree and decoder) and pass device, whose
-161 extracted fingers `make layout` merges into nine instances with m
-(design notes, Pass fingers merged). The slowest bench is status, whose nine
-runs took up to 324 s each inside that CI run (from each run folder's deck
-and log times under build/signoff/weldo/spec/status), because the sequencer
-runs through d_cosim for 360 µs of transient; status, short_circuit (63
-runs), accuracy (180 runs) and trim (63 runs, up to 117 s each) took 80 % of
-the 10,750 s that the spec check's runs took. A 2-core machine needs roughly
-an hour and a half. The CI run at commit 65ee345 took 2932 s before the
-changes in the design notes (CI time mended). The trim end-code sweep
+`.ci/run` took 1431 s (23 min 51 s) on 8 cores in a fresh clone of commit
+cb0760f with an empty HOME, of which the whole-circuit configuration's spec
+check took 1291 s and its planted faults 126 s; the drawn blocks'
+configurations, weldo_ret's (spec 165 s, faults 32 s) and the project's
+178 tests (300 s on `pytest -n auto`) run beside it. The whole-circuit
+benches simulate the extracted bias, amplifier, divider (with its 62-switch
+trim tree and decoder) and pass device, whose 161 extracted fingers `make
+layout` merges into nine instances with m (design notes, Pass fingers
+merged). The slowest bench is status, whose nine runs took up to 249 s each
+inside that CI run (from each run folder's deck and log times under
+build/signoff/weldo/spec/status), because the sequencer runs through
+d_cosim for 360 µs of transient; status, accuracy (180 runs) and trim (63
+runs, up to 122 s each) took 65 % of the 9,136 s that the spec check's runs
+took by the same reckoning, and weldo_ret's runs took 1,088 s. A 2-core
+machine needs roughly an hour and a half. The CI run at commit 5e65cdf,
+before weldo_ret, took 1587 s, and the one at 65ee345 took 2932 s before
+the changes in the design notes (CI time mended). The trim end-code sweep
 (`make trim_ends`) took 22 min 52 s on 8 cores at commit 7289c7c and runs
 outside CI.
 
@@ -137,6 +172,7 @@ one of the tools above is missing.
 
 ```
 make function    # the main job: the whole circuit with a toggling load at the typical corner
+make ret_function  # the retention regulator with its domain's load toggling at the typical corner
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
 make noise       # output noise at 1 and 20 mA at every corner, with its five largest sources; not run in CI
@@ -162,13 +198,13 @@ designing and leaves each run's deck and log under `build/signoff/`.
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written subcircuit a block, and the top weldo.spice |
+| netlist/ | one hand-written subcircuit a block, and the tops weldo.spice and weldo_ret.spice |
 | rtl/ | the sequencer, and the wrapper that ngspice loads through d_cosim |
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
-| benches/ | one ngspice deck a bench, the shared fixture and board, and the trim search (trim.py with its deck trim.sp) |
+| benches/ | one ngspice deck a bench (weldo_ret's named ret_*), the shared fixture and boards, and the trim search (trim.py with its deck trim.sp) |
 | layout/ | the Magic scripts of weldo_bias, weldo_ea, weldo_divider and weldo_pass, their shared drawing primitives, the resistor-layer step, the parallel-finger merge of the pass device's extraction (merge_parallel.py), the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
-| signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), the locked limits and the pending list |
+| signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), weldo_ret.toml (the retention regulator, kind models), the locked limits and the pending list |
 | model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
 | doc/ | the datasheet, design review, design notes, the plot script, the pictures in doc/plots (the layouts written by `make layout_plots`, the transient plots by `make plots`) and, in doc/attempts, the records of the three attempts on a row out of reach |
-| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off, of the logic script, of the model, of the flow's report reader, of rules.py, of the finger merge and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
+| tests/ | tests of the benches' measurements on stand-ins, of their guards with the pass device held off (weldo's and weldo_ret's), of the logic script, of the model, of the flow's report reader, of rules.py, of the finger merge and of the plot script's data reader, with cases/ (stand-ins and the planted faults) |
