@@ -17,7 +17,7 @@ XMDD IB_DN IB_DN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMDO Y IB_DN VSS VSS sg13_hv_nmos w=10u l=1u ng=10
 XCDN IB_DN VRET cap_cmim w=15u l=15u
 
-* Y drives VG through CC and rests near VRET through RY, so the twins' 0.44 uA rest currents,
+* Y drives VG through CC and rests near VRET through RY, so the twins' rest currents (0.44 uA at tt),
 * which match only to some percent, never reach VG
 XCC Y VG cap_cmim w=63u l=63u
 XRY Y VRET VSS rhigh w=0.5u l=1470u b=0
