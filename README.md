@@ -153,9 +153,10 @@ inside that CI run (from each run folder's deck and log times under
 build/signoff/weldo/spec/status), because the sequencer runs through
 d_cosim for 360 µs of transient; status, accuracy (180 runs) and trim (63
 runs, up to 122 s each) took 65 % of the 9,136 s that the spec check's runs
-took by the same reckoning, and weldo_ret's runs took 1,088 s. The clean-clone run at commit 6d6cf86, whose
-circuits, benches and configurations are those of cb0760f, took 1478 s and
-gave the same figures. A 2-core machine needs roughly an hour and a half. The CI run at commit 5e65cdf,
+took by the same reckoning, and weldo_ret's runs took 1,088 s. The clean-clone runs at commits 6d6cf86 and
+d1039b4, whose circuits, benches and configurations are those of cb0760f
+(d1039b4 rewords a comment and the planted fault's context with it), took
+1478 and 1433 s and gave the same figures. A 2-core machine needs roughly an hour and a half. The CI run at commit 5e65cdf,
 before weldo_ret, took 1587 s, and the one at 65ee345 took 2932 s before
 the changes in the design notes (CI time mended). The trim end-code sweep
 (`make trim_ends`) took 22 min 52 s on 8 cores at commit 7289c7c and runs
