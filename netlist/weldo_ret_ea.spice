@@ -26,7 +26,7 @@ XMK2 VG IB_START VIN VIN sg13_hv_pmos w=2u l=8u ng=1
 
 * start-up kick, 8 x 20 nA into VG until the pair steers a share of the tail to DR
 * a half copy of DR takes GS once DR carries 40 nA, before VRET reaches its level;
-* a detector on VRET stopped the kick near 0.6 V, and at ss_cold stage 1 then slewed VG for 100 us
+* a detector on VRET stopped the kick near 0.6 V, and at ss_cold VRET then stalled near 0.85 V
 XMK3 KD IB_START VIN VIN sg13_hv_pmos w=16u l=8u ng=8
 XMK4 VG GS KD VSS sg13_hv_nmos w=2u l=1u ng=1
 XMK5 GS IB_START VIN VIN sg13_hv_pmos w=2u l=8u ng=1
