@@ -92,8 +92,8 @@ noise: all
 model: all
 	signoff sim signoff/weldo.toml model --corner tt --out build/signoff/model
 
-# the locked stability, PSR, start-up and status rows at trim codes -16 and +15, with VREF scaled
-# so that VOUT targets 1.20 V in start-up and status (1.035 at -16, 0.9672 at +15); CI's time
+# the locked stability, PSR, start-up and status rows and the EN start at trim codes -16 and +15, with VREF scaled
+# so that VOUT targets 1.20 V in start-up, EN start and status (1.035 at -16, 0.9672 at +15); CI's time
 # cannot hold them, so their results are recorded in the design notes. Fails on any row missed.
 TRIM_ENDS = build/signoff/trim_ends
 CORNERS = tt,ss_cold,ff_hot
@@ -102,5 +102,7 @@ trim_ends: all
 	signoff sim signoff/weldo.toml startup --corner $(CORNERS) --at trim=-16 --at vref_scale=1.035 --at tend=0.2m --out $(TRIM_ENDS)/startup_low
 	signoff sim signoff/weldo.toml startup --corner $(CORNERS) --at trim=15 --at vref_scale=0.9672 --at tend=0.2m --out $(TRIM_ENDS)/startup_high
 	signoff sim signoff/weldo.toml startup_vddd_absent --corner $(CORNERS) --at trim=15 --out $(TRIM_ENDS)/startup_vddd_absent_high
+	signoff sim signoff/weldo.toml en_start --corner $(CORNERS) --at trim=-16 --at vref_scale=1.035 --out $(TRIM_ENDS)/en_start_low
+	signoff sim signoff/weldo.toml en_start --corner $(CORNERS) --at trim=15 --at vref_scale=0.9672 --out $(TRIM_ENDS)/en_start_high
 	signoff sim signoff/weldo.toml status --corner tt --at trim=-16 --at vref_scale=1.035 --out $(TRIM_ENDS)/status_low
 	signoff sim signoff/weldo.toml status --corner tt --at trim=15 --at vref_scale=0.9672 --out $(TRIM_ENDS)/status_high

@@ -48,3 +48,9 @@ B2 T2 0 V = V(VDDD)*bit(V(CODE), 4)
 B3 T3 0 V = V(VDDD)*bit(V(CODE), 8)
 B4 T4 0 V = V(VDDD)*bit(V(CODE), 16)
 .ends trim_sweep
+
+* EN held high by the always-on domain at 1.2 V through 100 ohm
+.subckt enable EN
+V1 ES 0 1.2
+R1 ES EN 100
+.ends enable

@@ -9,7 +9,8 @@ rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
 xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
-xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb weldo_core
+xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb en weldo_core
+xen en enable
 * loop opened at the divider's input, where VOUT is milliohms and the divider 120 kohm
 lbreak vout vdiv 1k
 cbreak vdiv vac 1

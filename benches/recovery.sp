@@ -6,7 +6,8 @@ rsup vsup vin 0.2
 vref vrs 0 0.4
 rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
-xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short te lo hi il trim0 trim1 trim2 trim3 trim4 weldo
+xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short te lo hi il trim0 trim1 trim2 trim3 trim4 en weldo
+xen en enable
 xc vout 0 cpart c=1u
 rte te 0 100
 

@@ -14,7 +14,8 @@ rref vrs vref {rref}
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
 xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
-xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il trim0 trim1 trim2 trim3 trim4 weldo
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il trim0 trim1 trim2 trim3 trim4 en weldo
+xen en enable
 xc vout 0 cpart c={cout}
 rload vout 0 {rload}
 .control

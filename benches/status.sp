@@ -9,7 +9,8 @@ vref vrs 0 {vout_target/3*vref_scale}
 vscale scale 0 {vref_scale}
 rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
-xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short test_en lo hi il trim0 trim1 trim2 trim3 trim4 weldo
+xdut vin 0 vout vref vddd vwlo vwhi load0 load1 load2 load3 short test_en lo hi il trim0 trim1 trim2 trim3 trim4 en weldo
+xen en enable
 xc vout 0 cpart c={cout}
 xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
 

@@ -9,7 +9,8 @@ xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
 vcode code 0 0
 xtrim trim0 trim1 trim2 trim3 trim4 vddd code trim_sweep
-xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il trim0 trim1 trim2 trim3 trim4 weldo
+xdut vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il trim0 trim1 trim2 trim3 trim4 en weldo
+xen en enable
 xc vout 0 cpart c=1u
 iload vout 0 10m
 

@@ -32,7 +32,10 @@ through 0, 5, 10 and 20 mA, a switch shorts VOUT, and a window comparator and
 the current limit's flag are latched into a seven-bit status word.
 
 weldo_ret, a capless 1 mA regulator for the retention domain on the same
-VIN, VSS and VREF pins, is described under Retention regulator.
+VIN, VSS and VREF pins, is described under Retention regulator. The
+always-on domain that weldo_ret supplies drives EN, so the main regulator
+can be switched off while VRET holds the retention domain (Enable and
+modes).
 
 Block diagram
 -------------
@@ -132,6 +135,13 @@ Pins
      - 0.40 V
      - reference, sets VOUT = 3·VREF and the current limit, pulled down
        inside by about 0.1 µA
+   * - EN
+     - input
+     - VRET logic
+     - enable from the always-on domain; low or open switches the bias off
+       and holds VG at VSS, high starts the regulator once the bias is up;
+       pulled down inside (about 5 uA until OFF lets go, none while held
+       high)
    * - VDDD
      - supply
      - 1.08 to 1.32 V

@@ -20,7 +20,7 @@ except ImportError:
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
 CORNER = "tt"
-EXTRACTED = f"{CORNER}, weldo_ea and weldo_divider extracted"
+EXTRACTED = f"{CORNER}, weldo_ea, weldo_divider, weldo_pass and weldo_bias extracted"
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small")
 
 
@@ -249,6 +249,27 @@ def status():
     save(plot, "status")
 
 
+def en_start():
+    runs = simulate("en_start", ["v(en)", "v(vout)", "v(vret)", "i(vmain)"], at="cout=0.47u,1u")
+    plot, axes = figure(3, height_ratios=[2, 1, 1])
+    for index, (label, cout) in enumerate([("0.47u", "0.47 uF"), ("1u", "1 uF")]):
+        data = runs[f"{CORNER}_cout_{label}"]
+        time = data["time"] * 1e6
+        window = time >= 50
+        if index == 0:
+            axes[0, 0].plot(time[window], data["v(en)"][window], color="0.5", label="EN")
+        axes[0, 0].plot(time[window], data["v(vout)"][window], color=f"C{index}", label=f"VOUT, {cout}")
+        axes[1, 0].plot(time[window], data["i(vmain)"][window] * 1e3, color=f"C{index}")
+        axes[2, 0].plot(time[window], data["v(vret)"][window] * 1e3, color=f"C{index}")
+    axes[0, 0].set_ylabel("Voltage (V)")
+    axes[0, 0].legend(loc="lower right", fontsize=8)
+    axes[0, 0].set_title(f"EN start into a discharged COUT beside weldo_ret (100 pF, 100 uA), {EXTRACTED}", fontsize=10)
+    axes[1, 0].set_ylabel("weldo VIN (mA)")
+    axes[2, 0].set_ylabel("VRET (mV)")
+    axes[2, 0].set_xlabel("Time (us)")
+    save(plot, "en_start")
+
+
 @functools.cache
 def model_curves():
     """The model bench's curves and transistor points at the corner, from its model.json."""
@@ -298,7 +319,7 @@ def noise():
     save(plot, "noise")
 
 
-FIGURES = [psr, noise, load_step, ret_load_step, startup, short_and_recovery, status]
+FIGURES = [psr, noise, load_step, ret_load_step, startup, en_start, short_and_recovery, status]
 
 
 def main(names):

@@ -625,6 +625,63 @@ load term from 10 mA to 0 or to 20 mA, Z_out integrated as for the output
 error.
 Model figures per corner are in the datasheet's section Output trim.
 
+EN and its modes
+----------------
+
+EN comes from the always-on domain at VRET levels and is read by hv NMOS
+gates inside weldo_startup, whose threshold (0.70 V at tt, 0.77 V at
+ss_cold for 1 uA in a 1/1 device) sits well below the 1.20 V of VRET. EN
+pulls the node OFF low against two 0.5/40 um hv PMOS pull-ups in series,
+which carry about 0.55 uA while EN is high and nothing while it is low.
+With EN low, OFF is high and
+
+* the header XMHEAD (20/0.5 um hv PMOS) that feeds weldo_bias from VIN
+  through VIN_BIAS is off, and XMBOFF holds VIN_BIAS at VSS, so leakage
+  cannot start the beta multiplier,
+* the keeper XMKEEP (0.45/20 um hv NMOS) pulls EN down, so an open EN reads
+  low, and a driver lifts EN against about 5 uA until OFF lets go,
+* RUN is low, so XMVGOFF (0.5/2 um hv NMOS, about 0.1 mA) holds VG at VSS
+  and XMFOFF parks weldo_ilim's flag gain stage high.
+
+RUN rises only when EN is high and the bias is up. A 1:2 copy of IB_START
+flows into 0.5/500 um of rhigh (1.62 Mohm at tt, 2.36 at ss_cold, 1.01 at
+ff_hot), and BOK passes an hv threshold near half the settled bias; since
+rhigh falls with temperature as the bias current rises, the trip stays
+between about 0.4 and 0.5 of the bias. BOK and EN gate a series pair that
+pulls HOLDG low against another 40 um pull-up, and two minimum inverters
+give RUN and VGOFF. Nothing else in the regulator waits for RUN: stage 1,
+the buffer and the limit start from the bias as in a power-up with EN
+high, and the start-up path holds stage 2's input while VOUT is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - EN
+     - weldo
+     - weldo_ret
+   * - both regulators on
+     - high (VRET)
+     - regulates VOUT, 0 to 20 mA
+     - holds VRET
+   * - retention
+     - low or open
+     - bias off, VG at VSS, VOUT falls to 0 V through its load
+     - holds VRET
+
+An EN start is a start at full VIN into a discharged COUT, so it is a hard
+short until COUT charges: the limit and its fast path bound the current as
+in the hard-short rows. The rows en_start_peak, en_start_excess,
+en_start_overshoot and en_start_settles run the start with 0.47 and 1 uF at
+every corner, with weldo_ret on the same board (benches/en_board.spice):
+VIN through 0.2 ohm, VREF through 1 kohm, EN at VRET through 100 ohm. The
+board powers up from rest in 10 us with EN low, and EN rises at 200 us,
+once weldo_ret has settled. en_off_current averages weldo's VIN current
+over the 10 us before EN rises. ret_disturb_mv takes the largest move of
+VRET, from its value just before EN rises, while weldo is enabled, stepped
+from 0.1 to 20 mA and back, shorted through 10 mohm for 30 us and
+disabled.
+
 Planted faults
 --------------
 
@@ -657,6 +714,11 @@ a copy of the project, listed as a [[fault]] with the row that must fail.
      - the sequencer's short step passes on ILIM_OK alone, without WIN_LO_OK
        low
      - logic_bench
+   * - ilim_flag_not_parked
+     - weldo_ilim's flag gain stage left without the device that holds it
+       high while RUN is low, so with EN low its output rests between the
+       rails and the flag inverter conducts (64 uA from VIN at tt)
+     - en_off_current
    * - trim_offset_binary (signoff/weldo_divider.toml)
      - the trim decoder reads TRIM[4:0] as offset binary, its fifth inverter
        pair wired like the lower four, in the netlist and the drawn divider
@@ -1318,6 +1380,50 @@ Short-circuit step cap
    81.5 % ripple with the 20 ns step cap and at 84.7, 81.0, 74.2 and 81.4 %
    with 100 ns, so the truncation-error control follows the ringing and the
    wider cap hides none of it.
+
+Flag stage left floating with EN low
+   The first EN cut switched the bias off and held VG low, and weldo still
+   drew 2.45 uA from VIN with EN low at tt from an operating point (64 uA
+   after a power-up from rest): with no bias, weldo_ilim's flag gain stage
+   had only leakage on its load and input, rested between the rails, and
+   the minimum inverter behind it conducted. A 0.5/0.5 um hv PMOS on RUN
+   now holds the stage high while the regulator is off. Every other branch
+   carries pA with EN low. The planted fault ilim_flag_not_parked removes
+   that device again.
+
+VG pull-down too wide
+   A 2/0.45 um hv NMOS for XMVGOFF made the operating point fail in every
+   bench with EN high: gmin and source stepping failed, the transient start
+   took over and left VOUT at 0.35 V. The device is 0.5/2 um, about 0.1 mA,
+   still several times the buffer's pull-ups while the bias is up and VG is
+   held.
+
+Operating point with weldo off beside weldo_ret
+   The EN decks started from an operating point with EN low. At ss_cold
+   gmin and source stepping failed, the transient start left VRET at 0.85
+   to 0.91 V, and the guard on VRET voided the run. A gate nodeset for
+   weldo_ret near its ss_cold value (2.05 V in place of 1.95 V) mended it,
+   until a one-line change elsewhere in weldo made it fail again, and
+   further nodesets on weldo_ret's bias did not hold it. The EN board now
+   powers up from rest: VIN, VREF, VDDD and the window references rise in
+   10 us from 0 V with EN low, so the run needs no operating point. weldo_ret
+   then rises, overshoots to 1.216 V near 100 us and settles by about 200 us
+   at ss_cold with 100 pF, so EN rises at 200 us.
+
+EN start step cap
+   The EN start at tt gave an inrush peak of 51.96 mA with a 10 ns step cap
+   and 51.98 mA with 100 ns, with the other figures equal, in a quarter of
+   the time. A 1 us cap stalled 10 us into the start ("timestep too small",
+   node vin) even with 10 pF of pad capacitance on VIN, as did the VRET
+   disturbance bench at 1 us, so both use 100 ns.
+
+Release before the bias, a fault no row sees
+   The planted fault first tried for the EN path let RUN rise with EN alone,
+   without the bias detector. At ss_cold with 0.47 uF every EN start row held
+   (46.2 mA peak, 1.199 V), because before the bias is up nothing pulls VG
+   up: the buffer's pull-ups are bias currents. The bias detector stays, as
+   the plan asks, and the planted fault is the unparked flag stage, which
+   en_off_current catches.
 
 Model bench lines broken by warnings
    The model bench sent ngspice's standard error into the same log as its

@@ -301,9 +301,13 @@ bench, row or run that covers the fault in this project.
      - medium
      - weldo_startup keeps holding stage 2's input low while VOUT is below
        about 0.8 V, as before. The fast path and the limit loop bound VG in
-       start-up and in a short alike. The start with EN belongs to the EN
-       work and is not built yet.
-     - startup_overshoot, startup_settles, bias_startup; hard_short rows
+       start-up, EN start and short alike. With EN, weldo_startup holds VG
+       at VSS until EN is high and a copy of the start-up current shows the
+       bias at about half its value (design notes, EN and its modes).
+     - startup_overshoot, startup_settles, bias_startup; hard_short rows;
+       en_start_peak, en_start_excess, en_start_overshoot and
+       en_start_settles with 0.47 and 1 uF at every corner, with weldo_ret
+       on the board; ret_disturb_mv
    * - DR-27
      - The fast path's threshold has a window of about 1.05 to 1.16 times
        the settled limit. Below it the path acts on the limit's own ripple,

@@ -7,7 +7,8 @@ vref vrs 0 0.4
 rref vrs vref 1k
 xref vwlo vwhi vddd refs vddd={vddd}
 xidle l0 l1 l2 l3 sh te idle
-xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb weldo_core
+xcore vin 0 vout vref vddd vwlo vwhi l0 l1 l2 l3 sh te lo hi il vfb en weldo_core
+xen en enable
 
 * loop opened at the divider's top, as in the loop-gain bench
 lbreak vout vdiv 1k

@@ -1,6 +1,6 @@
 * weldo_ilim
 
-.subckt weldo_ilim VIN VSS VREF ISENSE N2 VG IB_ILIM IBUF ILIM_HV
+.subckt weldo_ilim VIN VSS VREF ISENSE N2 VG IB_ILIM IBUF ILIM_HV RUN
 
 * bias
 * four 1u/8u fingers at 0.5 uA each, the unit for every tail below
@@ -69,6 +69,9 @@ XMFMIRROR FLAG_OUT FLAG_DIODE VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * gain stage against one unit, draws current only while the flag is high
 XMFGAIN FLAG_STAGE FLAG_OUT VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XMFLOAD FLAG_STAGE IB_ILIM VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+* holds the gain stage high while the regulator is off, since its load and input then carry
+* only leakage and left it between the rails, where the inverter below drew 64 uA at tt
+XMFOFF FLAG_STAGE RUN VIN VIN sg13_hv_pmos w=0.5u l=0.5u ng=1
 * minimum inverter, drives one gate
 XMFINVP ILIM_HV FLAG_STAGE VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMFINVN ILIM_HV FLAG_STAGE VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1

@@ -3,7 +3,7 @@
 * VREF sunk by iref in proportion to VIN up to 3.0 V, times 1 + bias_line*(VIN - 3.3)
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN
 .param line=0 rout=0.5 iq=95u iref=100n bias_line=0
 B1 INNER VSS V=3*V(VREF) + line*(V(VIN) - 3.3)
 R1 INNER VOUT {rout}
@@ -29,4 +29,5 @@ RTRIM1 TRIM1 VSS 1meg
 RTRIM2 TRIM2 VSS 1meg
 RTRIM3 TRIM3 VSS 1meg
 RTRIM4 TRIM4 VSS 1meg
+REN EN VSS 1meg
 .ends weldo

@@ -2,7 +2,7 @@
 * two poles, HOLD = a1*(VFB - VREF) at p1 and N2 = a2*HOLD at p2, VOUT = 3*VREF - N2, so T = a1*a2/3 at DC
 
 .subckt weldo_core VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK VFB
++ WIN_LO_OK WIN_HI_OK ILIM_OK VFB EN
 .param a1=30 a2=10 p1=10k p2=1meg iref=100n
 G1 VSS HOLD VFB VREF {a1/1000}
 R1 HOLD VSS 1k

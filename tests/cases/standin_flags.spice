@@ -2,7 +2,7 @@
 * VOUT = 3 VREF - rout*(5 mA a load unit), near 0 V while SHORT is asserted; flags as the window block gives them
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN
 .param rout=0.5 iref=100n
 .func high(x) {0.5*(1 + tanh((x)/0.01))}
 .func on(node) {high(node - 0.5*V(VDDD))}
@@ -28,4 +28,5 @@ RTRIM1 TRIM1 VSS 1meg
 RTRIM2 TRIM2 VSS 1meg
 RTRIM3 TRIM3 VSS 1meg
 RTRIM4 TRIM4 VSS 1meg
+REN EN VSS 1meg
 .ends weldo

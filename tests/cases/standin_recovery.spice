@@ -3,7 +3,7 @@
 * the short switch's gate is the SHORT level through 100 kohm and 1 pF, a 220 ns edge from 10 to 90 %
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN
 .param ilim=40m ripple=2m iref=100n
 XCORE VIN VSS VOUT VREF VDDD SHORT LOAD0 core ilim={ilim} ripple={ripple} iref={iref}
 R1 VWLO VSS 1meg
@@ -21,6 +21,7 @@ RTRIM1 TRIM1 VSS 1meg
 RTRIM2 TRIM2 VSS 1meg
 RTRIM3 TRIM3 VSS 1meg
 RTRIM4 TRIM4 VSS 1meg
+REN EN VSS 1meg
 .ends weldo
 
 .subckt core VIN VSS VOUT VREF VDDD SHORT LOAD0 ilim=40m ripple=2m iref=100n

@@ -4,7 +4,7 @@
 * after tclose, VIN also carries a pulse of surge for width on top of the output current
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
-+ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 EN
 .param ilim=40m ifast=44m gforce=0.1 surge=0 tclose=3u width=0 iref=100n
 XCORE VIN VSS VOUT VREF core ilim={ilim} ifast={ifast} gforce={gforce} surge={surge} tclose={tclose}
 + width={width} iref={iref}
@@ -26,6 +26,7 @@ RTRIM1 TRIM1 VSS 1meg
 RTRIM2 TRIM2 VSS 1meg
 RTRIM3 TRIM3 VSS 1meg
 RTRIM4 TRIM4 VSS 1meg
+REN EN VSS 1meg
 .ends weldo
 
 .subckt core VIN VSS VOUT VREF ilim=40m ifast=44m gforce=0.1 surge=0 tclose=3u width=0 iref=100n

@@ -49,6 +49,13 @@ amplifier whose lv first stage runs from VRET, and a pair of capacitive
 twins moves the pass gate within a 1 µs load step, which the slow loop
 alone could not answer.
 
+The always-on domain drives weldo's EN pin at VRET levels. With EN low or
+open (it is pulled down inside) the main regulator's bias is off, its pass
+gate is held at VSS and VOUT falls to 0 V, while weldo_ret holds the
+retention domain. EN high starts the main regulator at full VIN into its
+discharged output capacitor once its bias is up; the current limit bounds
+that start as it bounds a hard short.
+
 ```
  VIN ──┬────────────────┬─────────────────────────┬──────────────────┐
        │                │                         │                  │
@@ -186,7 +193,7 @@ make plots       # the datasheet's plots at tt in doc/plots/ (model PSR and nois
 make model       # the model bench at tt, with its curves in build/signoff/model/spec/model/tt/model.json
 make crossings   # the shortest bench of each block at the crossings of the ranges; not run in CI
 make swsoa       # short circuit, start-up and status at ff_hot with the kit's SWSOA = 1; not run in CI
-make trim_ends   # stability, PSR, start-up and status at trim codes -16 and +15; not run in CI
+make trim_ends   # stability, PSR, start-up, EN start and status at trim codes -16 and +15; not run in CI
 ```
 
 The psr_sweep and noise benches feed no row, so `signoff run` leaves them out.
@@ -204,7 +211,7 @@ designing and leaves each run's deck and log under `build/signoff/`.
 | rtl/ | the sequencer, and the wrapper that ngspice loads through d_cosim |
 | tb/ | the sequencer's self-checking bench, reset test and its script |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, run script, per-corner timing and the report reader |
-| benches/ | one ngspice deck a bench (weldo_ret's named ret_*), the shared fixture and boards, and the trim search (trim.py with its deck trim.sp) |
+| benches/ | one ngspice deck a bench (weldo_ret's named ret_*), the shared fixture and boards (en_board.spice holds weldo and weldo_ret together for the EN start and ret_disturb), and the trim search (trim.py with its deck trim.sp) |
 | layout/ | the Magic scripts of weldo_bias, weldo_ea, weldo_divider and weldo_pass, their shared drawing primitives, the resistor-layer step, the parallel-finger merge of the pass device's extraction (merge_parallel.py), the project's own LU.b and wide-metal measure (rules.py) and the PNG writer |
 | signoff/ | weldo.toml (the whole circuit, kind models), weldo_ea.toml, weldo_divider.toml and weldo_pass.toml (the drawn blocks, kind analog), weldo_ret.toml (the retention regulator, kind models), the locked limits and the pending list |
 | model/ | the regulator's equations (weldo.py), its block decks and the bench that runs them against the transistors |
