@@ -300,3 +300,39 @@ def test_noise_integrates_the_reference_resistor(tmp_path, iref, expected):
     known = 3 * math.sqrt(4 * boltzmann * kelvin * 1e3 * (100e3 - 10)) * 1e6
     assert figures["noise_1ma_uv"] == pytest.approx(known, rel=0.01)
     assert figures["noise_20ma_uv"] == pytest.approx(known, rel=0.01)
+
+
+def run_edge(tmp_path, cout="1u", istart="0.1m", **params):
+    values = {"rout": 0.25, "kfast": 20, "early": 0, "offset": 0, "iref": 100e-9}
+    values.update(params)
+
+    def edit(deck):
+        return deck.replace(".param cout=1u istart=0.1m", f".param cout={cout} istart={istart}")
+
+    return run_standin(tmp_path, "edge_step", "standin_edge.spice", "weldo",
+                       " ".join(f"{name}={value}" for name, value in values.items()), edit=edit)
+
+
+@pytest.mark.parametrize("cout", ["0.47u", "1u"])
+@pytest.mark.parametrize("istart, rout, undershoot", [("0", 0.25, 5.0), ("0.1m", 0.25, 4.975), ("0", 0.1, 2.0)])
+def test_edge_undershoot_and_fast_peak(tmp_path, cout, istart, rout, undershoot):
+    # VOUT settles rout*(20 mA - istart) lower within a few rout*COUT, and FAST follows its drop
+    # below 3 VREF, which is rout*20 mA; the 1 V that FAST holds over the first 0.5 us is no part of the edge
+    figures = run_edge(tmp_path, cout=cout, istart=istart, rout=rout, early=1)
+    assert figures["vout_start_v"] == pytest.approx(1.2 - rout * float(istart.replace("m", "e-3")), abs=1e-3)
+    assert figures["undershoot_mv"] == pytest.approx(undershoot, abs=0.005)
+    assert figures["fast_peak_v"] == pytest.approx(20 * rout * 20e-3, abs=1e-4)
+
+
+@pytest.mark.parametrize("params", [{"iref": 0}, {"offset": 0.04}, {"offset": -0.04}])
+def test_edge_without_bias_or_off_target_gives_nothing(tmp_path, params):
+    figures = run_edge(tmp_path, **params)
+    assert "vout_start_v" in figures
+    assert "undershoot_mv" not in figures and "fast_peak_v" not in figures
+
+
+def test_edge_without_fast_gives_no_peak(tmp_path):
+    # the plain stand-in has no FAST node, so its measure fails and no peak may be printed
+    figures = run_standin(tmp_path, "edge_step", "standin.spice", "weldo", "rout=0.25")
+    assert figures["undershoot_mv"] == pytest.approx(4.975, abs=0.005)
+    assert "fast_peak_v" not in figures
