@@ -78,11 +78,10 @@ def test_psr_known_coupling(tmp_path, line, psr):
 
 @pytest.mark.parametrize("bias_line", [0.01, -0.02])
 def test_psr_bias_line_sensitivity(tmp_path, bias_line):
-    # the stand-in's VREF sink moves by bias_line per volt; at 3.0 V its supply ramp term is
-    # just under 1, because VIN sits 0.2 ohm below vsup, which adds 0.1 % of the figure
+    # the stand-in's VREF sink moves by bias_line per volt of VIN
     figures = run_standin(tmp_path, "psr", "standin.spice", "weldo",
                           f"line=0.01 rout=1e-6 bias_line={bias_line}")
-    assert figures["bias_line_pct_per_v"] == pytest.approx(bias_line * 100, rel=2e-3)
+    assert figures["bias_line_pct_per_v"] == pytest.approx(bias_line * 100, abs=1e-3)
 
 
 def test_psr_sweep_follows_the_output_capacitor(tmp_path):
@@ -113,11 +112,11 @@ def test_quiescent_current(tmp_path):
 
 
 def test_startup_figures(tmp_path):
-    # the stand-in's VREF sink follows the 0 to 3.3 V ramp in 10 us up to 3.0 V, so it reaches 90 % at 8.18 us
+    # the stand-in's VREF sink follows the 0 to 3.3 V ramp in 10 us up to 2.8 V, so it reaches 90 % at 7.64 us
     figures = run_bench(tmp_path, "startup", rout=1e-3)
     assert figures["vout_peak_v"] == pytest.approx(1.2, abs=1e-3)
     assert figures["settle_error_mv"] == pytest.approx(0.0, abs=0.1)
-    assert figures["bias_settle_us"] == pytest.approx(8.18, abs=0.05)
+    assert figures["bias_settle_us"] == pytest.approx(7.64, abs=0.05)
 
 
 def run_pass_ratio(tmp_path, k, error):

@@ -1,6 +1,6 @@
 * weldo stand-in for the tests of the bench measurements
 * VOUT = 3 VREF + line*(VIN - 3.3) - rout*ILOAD, VIN loaded by iq
-* VREF sunk by iref in proportion to VIN up to 3.0 V, times 1 + bias_line*(VIN - 3.3)
+* VREF sunk by iref in proportion to VIN up to 2.8 V, plus iref*bias_line*(VIN - 3.3)
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
 + WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
@@ -10,7 +10,8 @@ R1 INNER VOUT {rout}
 * the feedback node the benches guard on, a third of VOUT
 B3 VFB VSS V=V(VOUT)/3
 I1 VIN VSS {iq}
-B2 VREF VSS I=iref*min(V(VIN)/3.0, 1)*(1 + bias_line*(V(VIN) - 3.3))
+* the ramp ends below 3.0 V, the lowest supply of the line sweep, so only the bias term moves there
+B2 VREF VSS I=iref*min(V(VIN)/2.8, 1) + iref*bias_line*(V(VIN) - 3.3)
 R2 VDDD VSS 1meg
 R3 VWLO VSS 1meg
 R4 VWHI VSS 1meg
