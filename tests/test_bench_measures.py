@@ -84,15 +84,69 @@ def test_psr_bias_line_sensitivity(tmp_path, bias_line):
     assert figures["bias_line_pct_per_v"] == pytest.approx(bias_line * 100, abs=1e-3)
 
 
-def test_psr_sweep_follows_the_output_capacitor(tmp_path):
-    # 1 ohm inside against the 1 uF part (10 mohm, 0.5 nH): a low-pass from the 40 dB coupling
-    figures = run_bench(tmp_path, "psr_sweep", line=0.01, rout=1.0)
+def run_psr_sweep(tmp_path, iload="20m", cout="1u", **params):
+    values = {"line": 0.01, "rout": 1e-6, "f0": 1e12, "q": 1, "alpha": 1, "iref": 100e-9}
+    values.update(params)
+
+    def edit(deck):
+        return deck.replace(".param iload=20m cout=1u", f".param iload={iload} cout={cout}")
+
+    return run_standin(tmp_path, "psr_sweep", "standin_psr.spice", "weldo",
+                       " ".join(f"{name}={value}" for name, value in values.items()), edit=edit)
+
+
+@pytest.mark.parametrize("cout", [0.47e-6, 1e-6])
+def test_psr_sweep_follows_the_output_capacitor(tmp_path, cout):
+    # 1 ohm inside against the part (10 mohm, 0.5 nH): a low-pass from the 40 dB coupling, lowest at 10 Hz
+    figures = run_psr_sweep(tmp_path, cout=cout, rout=1.0)
     for label, frequency in [("10hz", 10.0), ("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7)]:
         w = 2 * math.pi * frequency
-        part = 1 / (1j * w * 1e-6) + 0.01 + 1j * w * 0.5e-9
+        part = 1 / (1j * w * cout) + 0.01 + 1j * w * 0.5e-9
         psr = -20 * math.log10(0.01 * abs(part / (1.0 + part)))
         assert figures[f"psr_{label}_db"] == pytest.approx(psr, abs=0.05)
-    assert len([name for name in figures if name.startswith("psr_")]) == 19
+    assert len([name for name in figures if re.fullmatch(r"psr_[0-9]+[km]?hz_db", name)]) == 19
+    assert figures["psr_lowest_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["psr_lowest_hz"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("f0, q", [(3e6, 5), (200e3, 2)])
+def test_psr_sweep_finds_the_lowest_point(tmp_path, f0, q):
+    # the ring peaks q/sqrt(1 - 1/(4 q^2)) high at f0*sqrt(1 - 1/(2 q^2)), on a grid of 100 points a decade
+    figures = run_psr_sweep(tmp_path, f0=f0, q=q)
+    peak = q / math.sqrt(1 - 1 / (4 * q * q))
+    assert figures["psr_lowest_db"] == pytest.approx(40 - 20 * math.log10(peak), abs=0.02)
+    assert figures["psr_lowest_hz"] == pytest.approx(f0 * math.sqrt(1 - 1 / (2 * q * q)), rel=0.012)
+
+
+@pytest.mark.parametrize("alpha", [0.5, 2.0])
+def test_psr_sweep_alpha_from_1_mhz(tmp_path, alpha):
+    # VG's pole at 2 MHz leaves alpha/sqrt(1.25) at 1 MHz, the largest from 1 to 10 MHz
+    figures = run_psr_sweep(tmp_path, alpha=alpha)
+    assert figures["alpha_vg_max"] == pytest.approx(alpha / math.sqrt(1.25), rel=1e-3)
+
+
+def test_psr_sweep_writes_the_curve(tmp_path):
+    figures = run_psr_sweep(tmp_path, f0=3e6, q=5, alpha=2.0)
+    lines = (tmp_path / "psr_curve.dat").read_text().splitlines()
+    assert lines[0].split() == ["frequency", "psr_db", "alpha_vg"]
+    data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    assert len(data) == 601
+    assert data[0, 0] == pytest.approx(10.0) and data[-1, 0] == pytest.approx(1e7)
+    assert data[:, 1].min() == pytest.approx(figures["psr_lowest_db"], abs=1e-4)
+    assert data[data[:, 1].argmin(), 0] == pytest.approx(figures["psr_lowest_hz"], rel=1e-6)
+
+
+def test_psr_sweep_without_bias_gives_nothing(tmp_path):
+    figures = run_psr_sweep(tmp_path, iref=0)
+    assert "vout_start_v" in figures
+    assert not [name for name in figures if name.startswith(("psr_", "alpha_"))]
+    assert not (tmp_path / "psr_curve.dat").exists()
+
+
+def test_psr_sweep_without_vg_gives_no_alpha(tmp_path):
+    # the plain stand-in has no VG node
+    figures = run_bench(tmp_path, "psr_sweep", line=0.01, rout=1e-6)
+    assert "alpha_vg_max" not in figures
 
 
 @pytest.mark.parametrize("rout, undershoot", [(0.5, 9.95), (1.0, 19.9)])
