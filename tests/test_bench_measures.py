@@ -377,8 +377,9 @@ def test_edge_undershoot_and_fast_peak(tmp_path, cout, istart, rout, undershoot)
     assert figures["fast_peak_v"] == pytest.approx(20 * rout * 20e-3, abs=1e-4)
 
 
-@pytest.mark.parametrize("params", [{"iref": 0}, {"offset": 0.04}, {"offset": -0.04}])
-def test_edge_without_bias_or_off_target_gives_nothing(tmp_path, params):
+@pytest.mark.parametrize("params", [{"iref": 0}, {"offset": 0.04}, {"offset": -0.04}, {"drift": 1e3}])
+def test_edge_without_bias_off_target_or_unsettled_gives_nothing(tmp_path, params):
+    # a drift of 1 mV/us moves VOUT 0.99 mV over the 0.99 us before the edge that the guard reads
     figures = run_edge(tmp_path, **params)
     assert "vout_start_v" in figures
     assert "undershoot_mv" not in figures and "fast_peak_v" not in figures

@@ -1,11 +1,11 @@
 * weldo stand-in for the tests of the load edge bench's measurements
-* VOUT = 3 VREF + offset behind rout, and FAST follows kfast times VOUT's drop below 3 VREF through 100 ns
+* VOUT = 3 VREF + offset - drift*time behind rout, and FAST follows kfast times VOUT's drop below 3 VREF through 100 ns
 * FAST also carries early volts over the first 0.5 us, as a settling start might
 
 .subckt weldo VIN VSS VOUT VREF VDDD VWLO VWHI LOAD0 LOAD1 LOAD2 LOAD3 SHORT TEST_EN
 + WIN_LO_OK WIN_HI_OK ILIM_OK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-.param rout=0.25 kfast=20 early=0 offset=0 iref=100n
-XCORE VIN VSS VOUT VREF core rout={rout} kfast={kfast} early={early} offset={offset} iref={iref}
+.param rout=0.25 kfast=20 early=0 offset=0 drift=0 iref=100n
+XCORE VIN VSS VOUT VREF core rout={rout} kfast={kfast} early={early} offset={offset} drift={drift} iref={iref}
 R1 VDDD VSS 1meg
 R2 VWLO VSS 1meg
 R3 VWHI VSS 1meg
@@ -25,8 +25,8 @@ RTRIM3 TRIM3 VSS 1meg
 RTRIM4 TRIM4 VSS 1meg
 .ends weldo
 
-.subckt core VIN VSS VOUT VREF rout=0.25 kfast=20 early=0 offset=0 iref=100n
-B1 INNER VSS V=3*V(VREF) + offset
+.subckt core VIN VSS VOUT VREF rout=0.25 kfast=20 early=0 offset=0 drift=0 iref=100n
+B1 INNER VSS V=3*V(VREF) + offset - drift*time
 R1 INNER VOUT {rout}
 I1 VREF VSS {iref}
 XILIM VOUT VREF VSS limit kfast={kfast} early={early}
