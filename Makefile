@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 FLAGS = -g2012 -Wall
 PYTHON ?= /usr/bin/python3
 
-.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep noise clean test function ret_function flow model trim_ends
+.PHONY: all rtl layout layout_plots plots crossings swsoa psr_sweep psr_curves noise clean test function ret_function flow model trim_ends
 
 all: rtl layout
 
@@ -82,6 +82,11 @@ ret_function:
 # PSR from 10 Hz to 10 MHz at 20 mA, slow and cold; no row uses it, so CI leaves it out
 psr_sweep: all
 	signoff sim signoff/weldo.toml psr_sweep --corner ss_cold --out build/signoff/psr_sweep
+
+# the datasheet's PSR curves at 1 and 20 mA with 0.47 and 1 uF at every corner, their lowest points
+# in doc/psr_curves.rst; 12 AC runs that CI leaves out
+psr_curves: all
+	$(PYTHON) doc/psr_curves.py
 
 # integrated output noise at 1 and 20 mA and its largest sources
 noise: all
