@@ -1561,6 +1561,85 @@ Loop-gain bench lost its operating point
 Special runs
 ------------
 
+EN start at the trim end codes
+   ``make trim_ends`` also runs the EN start rows at codes -16 and +15 at
+   every corner, with VREF scaled as for start-up (the retention regulator
+   on the board follows the same VREF). The two en_start calls of the target
+   were run alone at commit d3e733c (``signoff sim signoff/weldo.toml
+   en_start --corner tt,ss_cold,ff_hot --at trim=-16 --at vref_scale=1.035``
+   and the same at ``trim=15 --at vref_scale=0.9672``), 7 min 8 s on 2 cores
+   (11 CPU minutes), and every row is met:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, worse of 0.47 and 1 uF
+        - Code
+        - tt
+        - ss_cold
+        - ff_hot
+      * - en_start_peak
+        - -16 / +15
+        - 53.1 / 49.6 mA
+        - 47.9 / 44.8 mA
+        - 61.6 / 58.1 mA
+      * - en_start_excess
+        - -16 / +15
+        - 0 / 0 us
+        - 0 / 0 us
+        - 0.155 / 0 us
+      * - en_start_overshoot
+        - -16 / +15
+        - 1.200 / 1.199 V
+        - 1.200 / 1.200 V
+        - 1.201 / 1.201 V
+      * - en_start_settles
+        - -16 / +15
+        - 0.60 / 0.85 mV
+        - 0.58 / 1.01 mV
+        - 0.85 / 0.78 mV
+      * - en_off_ua
+        - -16 / +15
+        - 0.0036 / 0.0036 uA
+        - 0.0026 / 0.0026 uA
+        - 0.048 / 0.048 uA
+
+VRET disturbance at weldo_ret's tolerances
+   ret_disturb_mv runs in signoff/weldo.toml with weldo's abstol of 100 pA
+   and vntol of 10 uV. The same bench was run once at ss_cold, where
+   weldo_ret's currents are smallest, with weldo_ret's abstol of 1 pA and
+   vntol of 1 uV (a copy of signoff/weldo.toml with only its [spice] options
+   changed, ``signoff sim build/exp/weldo_rettol.toml ret_disturb --corner
+   ss_cold``, at commit d3e733c's netlists) beside ``signoff sim
+   signoff/weldo.toml ret_disturb --corner ss_cold``. VRET before EN read
+   1.1971 and 1.1969 V, and the moves in mV were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Event
+        - abstol 100 pA
+        - abstol 1 pA
+      * - EN rises (start into 1 uF)
+        - 0.834
+        - 0.689
+      * - 0.1 to 20 mA and back
+        - 1.006
+        - 0.851
+      * - 10 mohm short and release
+        - 1.283
+        - 1.133
+      * - EN falls
+        - 0.734
+        - 0.583
+      * - ret_disturb_mv
+        - 1.283
+        - 1.133
+
+   Both settings agree within 0.16 mV, so the row stays in
+   signoff/weldo.toml at weldo's tolerances, where a run takes 77 s in
+   place of 297 s.
+
 Trim end codes
    ``make trim_ends`` runs the locked stability, PSR and start-up rows at
    trim codes -16 and +15 at every corner, the start-up with VDDD at 0 V at
