@@ -255,7 +255,7 @@ def en_start():
     for index, (label, cout) in enumerate([("0.47u", "0.47 uF"), ("1u", "1 uF")]):
         data = runs[f"{CORNER}_cout_{label}"]
         time = data["time"] * 1e6
-        window = time >= 50
+        window = time >= 190
         if index == 0:
             axes[0, 0].plot(time[window], data["v(en)"][window], color="0.5", label="EN")
         axes[0, 0].plot(time[window], data["v(vout)"][window], color=f"C{index}", label=f"VOUT, {cout}")
@@ -263,7 +263,7 @@ def en_start():
         axes[2, 0].plot(time[window], data["v(vret)"][window] * 1e3, color=f"C{index}")
     axes[0, 0].set_ylabel("Voltage (V)")
     axes[0, 0].legend(loc="lower right", fontsize=8)
-    axes[0, 0].set_title(f"EN start into a discharged COUT beside weldo_ret (100 pF, 100 uA), {EXTRACTED}", fontsize=10)
+    axes[0, 0].set_title(f"EN start into a discharged COUT beside weldo_ret (100 pF, 100 uA)\n{EXTRACTED}", fontsize=10)
     axes[1, 0].set_ylabel("weldo VIN (mA)")
     axes[2, 0].set_ylabel("VRET (mV)")
     axes[2, 0].set_xlabel("Time (us)")

@@ -6,8 +6,10 @@ requirements and the plan. Each fault below was shown with a worked case at
 the worst corner. Later cases from a second reading of the plan are listed as
 DR-10 to DR-13, and DR-14 to DR-18 come from a review of the first cut. DR-19
 to DR-23 and DR-29 come from a review of the built specification, and DR-24
-to DR-28 from a review of the plan for the work beyond it. The last column names the
-bench, row or run that covers the fault in this project.
+to DR-28 from a review of the plan for the work beyond it. DR-30 to DR-32
+come from a review of the power path, and DR-38, DR-39 and DR-41 from a
+review of the later work. The last column names the bench, row or run that
+covers the fault in this project.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +349,49 @@ bench, row or run that covers the fault in this project.
        100 samples, before the bias's shield routing, ``signoff sim signoff/weldo_ea.toml ea_offset --samples 100
        --corner tt,ss_cold,ff_hot`` (-2.32/+1.08, -2.39/+1.17 and
        -1.97/+1.52 mV)
+   * - DR-30
+     - A 2 ns load edge from 0.1 to 20 mA with 0.47 uF lifts FAST to about
+       0.3 V, since the sense drain lags the pass current on such an edge,
+       and nothing guarded the margin to the pull-down's threshold.
+     - low
+     - A bench steps the load in 2 ns from 0 and from 0.1 mA to 20 mA with
+       0.47 and 1 uF and prints the undershoot and FAST's peak. The lowest
+       point falls 0.12 ns into the edge, where the capacitor's 0.5 nH rings
+       with VOUT's few pF, so it is the same with both capacitors; a 20 ps
+       step cap moved it by less than 1 uV at tt. EN left FAST's peak where
+       it was, so the fast path's window (1.05 to 1.16) stands.
+     - edge_undershoot at every corner (at most 20 mV); FAST's peak printed
+       beside it
+   * - DR-31
+     - PSR from 10 Hz to 10 MHz had been swept only at 20 mA with 1 uF, and
+       with 0.47 uF its lowest point falls well below the 100 kHz figure.
+     - medium
+     - The datasheet shows PSR from 10 Hz to 10 MHz at 1 and 20 mA with 0.47
+       and 1 uF at every corner, with the lowest point of each curve and the
+       run behind it. The floor between 1 and 5 MHz at 20 mA is repaired in
+       the pass that damps VG (DR-33).
+     - ``make psr_curves`` (doc/psr_curves.rst and its three plots)
+   * - DR-32
+     - The datasheet's transient plots predated the fast path and the drawn
+       pass device.
+     - low
+     - ``make plots`` was run again with EN in, and each plot names its
+       corner and the blocks drawn.
+     - ``make plots``; doc/plots
+   * - DR-38
+     - CI's budget was spent: 182 CPU minutes on a clean clone before EN and
+       its rows.
+     - medium
+     - See the README for the clean-clone run's CPU minutes, wall time and
+       slowest bench after this pass.
+     - CI's CPU minutes and wall time in the README
+   * - DR-39
+     - ret_disturb_mv in signoff/weldo.toml runs at weldo's abstol of
+       100 pA, which resolves weldo_ret's 20 nA kick units and 3 nA balance at
+       VG to only a few percent.
+     - medium
+     - One run at ss_cold with weldo_ret's tolerances (abstol 1 pA, vntol
+       1 uV) gave the same VRET figures within 0.16 mV (design notes, VRET
+       disturbance at weldo_ret's tolerances), so the row stays in
+       signoff/weldo.toml.
+     - ret_disturb_mv at every corner; the recorded comparison run
