@@ -14,13 +14,13 @@ xc vout 0 cpart c={cout}
 xtrim trim0 trim1 trim2 trim3 trim4 vddd trims code={trim}
 
 * tester clock, reset and start
-vclk clk_src 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+* the clock is a sine with its rising edge at 0.5 us, because every corner of a pulse is a
+* breakpoint that cuts the step to 0.1 ns, and those cuts took half of each run
+vclk clk 0 sin({vddd/2} {vddd/2} 1meg 0 0 180)
 vrst rst_src 0 pwl(0 0 2.2u 0 2.201u {vddd})
 vstart start_src 0 pwl(0 0 5.2u 0 5.201u {vddd} 10.2u {vddd} 10.201u 0)
-rclk clk_src clk 100
 rrst rst_src rst_n 100
 rstart start_src start 100
-cclk clk 0 10f
 crst rst_n 0 10f
 cstart start 0 10f
 clo lo 0 10f
@@ -52,8 +52,9 @@ rte test_en_drv test_en 100
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) v(scale) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
-* 100 ns only caps the step in the quiet spans, the truncation-error control sets it at every edge
-tran 100n 360u
+* 200 ns leaves the adc bridge a sample in each 370 ns span beyond its thresholds, so no clock
+* edge is missed. The truncation-error control still sets the step at every load and short edge.
+tran 200n 360u
 meas tran vstart find v(vout) at=2u
 meas tran vref0 find v(vref) at=2u
 meas tran iref0 find i(vref) at=2u
