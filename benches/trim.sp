@@ -21,6 +21,10 @@ bline vsup vbase V = 0.6*leg(V(cond) - 1)
 bload vout 0 I = 0.02*(leg(V(cond)) - leg(V(cond) - 2))
 .nodeset v(vout)=1.2 v(xdut.xcore.vg)=2.2 v(xdut.xcore.n2)=1.4
 
+* at tt no operating point converged in its 100 plain Newton iterations from the nodesets, so
+* every one goes straight to gmin stepping
+.option noopiter
+
 .control
 * the search keeps its vectors in the const plot, because every op opens a new current plot
 setplot const
@@ -83,15 +87,16 @@ end
 echo "chosen $&best"
 
 * the chosen code at -40, 27 and 105 C, the corners of supply and load at COND = 0, 1, 2 and 3
+* in steps of 0.05 (1 mA or 30 mV), because steps of 0.1 sent points back to gmin stepping
 alter vcode dc = best
 alter vsup dc = 3.0
 alter iload dc = 0
 foreach t -40 27 105
   option temp = $t
-  dc vcond 0 3 0.02
-  foreach n 0 50 100 150
+  dc vcond 0 3 0.05
+  foreach n 0 20 40 60
     let vs = v(vsup)[$n]
-    let il = 0.02*(($n eq 50) + ($n eq 100))
+    let il = 0.02*(($n eq 20) + ($n eq 40))
     let vo = (v(vout)[$n] - 1.2)*1e6
     let vr = (3*v(vref)[$n] - 1.2)*1e6
     echo "point $t $&vs $&il $&vo $&vr"
