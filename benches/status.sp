@@ -52,6 +52,9 @@ rte test_en_drv test_en 100
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) v(scale) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
+* ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. The status word is read from
+* settled levels, so the bench keeps the default of the other transient benches.
+set xtrtol=7
 * 200 ns leaves the adc bridge a sample in each 370 ns span beyond its thresholds, so no clock
 * edge is missed. The truncation-error control still sets the step at every load and short edge.
 tran 200n 360u
