@@ -1327,6 +1327,66 @@ Model bench lines broken by warnings
    error in run.err, as the trim bench does, and still fails on any error
    line in either.
 
+CI time of the status, trim and accuracy benches
+   The clean-clone CI run at commit 7b270d8 took 182 CPU minutes, of which
+   the status bench took 3067 s, trim 2484 s and accuracy 2279 s (review
+   DR-38). Each bench was timed at tt with ``signoff sim signoff/weldo.toml
+   BENCH --corner tt -j 2`` under /usr/bin/time and profiled on copies of its
+   decks with ngspice's ``rusage all``. No circuit, limit or row changed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench at tt
+        - Runs
+        - CPU s before
+        - CPU s after
+        - Largest change of a figure
+      * - status
+        - 3
+        - 859.7
+        - 261.5
+        - none, the words are 127, 33 and 33
+      * - trim
+        - 21
+        - 625.2
+        - 521.0
+        - 0.15 uV, the same codes
+      * - accuracy
+        - 60
+        - 311.6
+        - 239.2
+        - 0.01 uV
+
+   Every corner of the status bench's 1 ns clock pulse was a breakpoint,
+   after which ngspice cut the step to a tenth of the 1 ns edge and doubled
+   it back, four times a microsecond. The clock is now a sine of the same
+   period whose rising crossing is at 0.5 us, and the step cap is 200 ns,
+   which leaves the adc bridge a sample in each 370 ns span beyond its
+   thresholds. ngspice also lowers trtol from 7 to 1 in any deck with XSPICE
+   devices, and ``set xtrtol=7`` gives the bench the default of the other
+   transient benches. In a probe of the run at 1.20 V, VOUT at the end of
+   each test step moved by at most 4 uV, and the sequencer's outputs moved
+   by up to 0.26 us, because a clock edge is now seen at the next time
+   point. At ss_cold the three runs took 233.1 CPU s and gave the words 127,
+   33 and 33 (``signoff sim signoff/weldo.toml status --corner ss_cold -j
+   2``), against 341 s a run on average over the nine runs of the CI run.
+
+   Every operating point of the trim and accuracy runs at tt failed its 100
+   plain Newton iterations from the nodesets and went on to gmin stepping
+   (900 to 1800 iterations), so both decks set ``noopiter``. The trim bench
+   sweeps COND in steps of 0.05 instead of 0.02. The accuracy bench steps
+   the load in 10 mA instead of 1 mA. In every run at tt the extremes of
+   the 42 points were among the six that remain.
+
+   Four ways did not hold. XSPICE's d_osc as a digital clock stopped the
+   status run with "timestep too small" at 47.5 us, the first change of
+   the test step. A DC sweep of whole trim codes fell back to gmin stepping
+   at most codes, also with itl2 = 300. COND steps of 0.1, 0.25 and 0.5
+   sent three more points of a trim run (sample 1 at tt) back to gmin
+   stepping and took more iterations. Source stepping in place of gmin
+   stepping found the unstarted state, with VOUT at 0.19 V.
+
 Retention regulator
 -------------------
 
