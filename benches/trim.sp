@@ -87,16 +87,17 @@ end
 echo "chosen $&best"
 
 * the chosen code at -40, 27 and 105 C, the corners of supply and load at COND = 0, 1, 2 and 3
-* in steps of 0.05 (1 mA or 30 mV), because steps of 0.1 sent points back to gmin stepping
+* in steps of 0.04 (0.8 mA or 24 mV), because wider steps sent some points back to gmin
+* stepping
 alter vcode dc = best
 alter vsup dc = 3.0
 alter iload dc = 0
 foreach t -40 27 105
   option temp = $t
-  dc vcond 0 3 0.05
-  foreach n 0 20 40 60
+  dc vcond 0 3 0.04
+  foreach n 0 25 50 75
     let vs = v(vsup)[$n]
-    let il = 0.02*(($n eq 20) + ($n eq 40))
+    let il = 0.02*(($n eq 25) + ($n eq 50))
     let vo = (v(vout)[$n] - 1.2)*1e6
     let vr = (3*v(vref)[$n] - 1.2)*1e6
     echo "point $t $&vs $&il $&vo $&vr"
