@@ -18,16 +18,16 @@ iload vout 0 0
 .option noopiter
 
 .control
-* VIN swept inside the load's 10 mA steps, so that each point starts from a close one and
-* 3.6 V needs no operating point of its own from scratch; 6 points, 3.0 V and no load first
-dc vsup 3.0 3.6 0.6 iload 0 20m 10m
+* VIN swept inside the load's 5 mA steps, so that each point starts from a close one and
+* 3.6 V needs no operating point of its own from scratch; 10 points, 3.0 V and no load first
+dc vsup 3.0 3.6 0.6 iload 0 20m 5m
 let vo = v(vout)
 let v0 = vo[0]
 echo "vout_start_v = $&v0"
 let errs = (vo - 3*v(vref))*1000
 let ib = -i(vref)
 let ok = (abs(errs) lt 30) and (ib gt 50n)
-if (length(ok) eq 6) and (mean(ok) eq 1)
+if (length(ok) eq 10) and (mean(ok) eq 1)
   let emax = maximum(errs)
   let emin = minimum(errs)
   echo "err_max_mv = $&emax"
