@@ -1350,12 +1350,12 @@ CI time of the status, trim and accuracy benches
       * - trim
         - 21
         - 625.2
-        - 521.0
-        - 0.15 uV, the same codes
+        - 481.7
+        - 1.6 uV, the same codes
       * - accuracy
         - 60
-        - 311.6
-        - 239.2
+        - 303.5
+        - 251.6
         - 0.01 uV
 
    Every corner of the status bench's 1 ns clock pulse was a breakpoint,
@@ -1370,22 +1370,26 @@ CI time of the status, trim and accuracy benches
    by up to 0.26 us, because a clock edge is now seen at the next time
    point. At ss_cold the three runs took 233.1 CPU s and gave the words 127,
    33 and 33 (``signoff sim signoff/weldo.toml status --corner ss_cold -j
-   2``), against 341 s a run on average over the nine runs of the CI run.
+   2``), where the nine status runs of the CI run took 341 s each on
+   average.
 
    Every operating point of the trim and accuracy runs at tt failed its 100
    plain Newton iterations from the nodesets and went on to gmin stepping
    (900 to 1800 iterations), so both decks set ``noopiter``. The trim bench
-   sweeps COND in steps of 0.05 instead of 0.02. The accuracy bench steps
-   the load in 10 mA instead of 1 mA. In every run at tt the extremes of
-   the 42 points were among the six that remain.
+   sweeps COND in steps of 0.04 instead of 0.02. Its point at 3.6 V and no
+   load moved by about 1 uV, within the solver's tolerance, and
+   trimmed_err_max_mv by 1.1 to 1.6 uV. The accuracy bench steps the load in
+   5 mA instead of 1 mA. In every run at tt the extremes of the 42 points
+   were among the ten that remain, and no point of either bench fell back to
+   gmin stepping.
 
    Four ways did not hold. XSPICE's d_osc as a digital clock stopped the
-   status run with "timestep too small" at 47.5 us, the first change of
-   the test step. A DC sweep of whole trim codes fell back to gmin stepping
-   at most codes, also with itl2 = 300. COND steps of 0.1, 0.25 and 0.5
-   sent three more points of a trim run (sample 1 at tt) back to gmin
-   stepping and took more iterations. Source stepping in place of gmin
-   stepping found the unstarted state, with VOUT at 0.19 V.
+   status run with "timestep too small" at 47.5 us, the first change of the
+   test step. A DC sweep of whole trim codes fell back to gmin stepping at
+   most codes, also with itl2 = 300. COND steps of 0.05 sent one point of 11
+   of the 21 trim runs at tt back to gmin stepping (at 105 C in sample 3),
+   and steps of 0.1, 0.25 and 0.5 three points of sample 1. Source stepping
+   in place of gmin stepping found the unstarted state, with VOUT at 0.19 V.
 
 Retention regulator
 -------------------
