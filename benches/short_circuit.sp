@@ -8,7 +8,10 @@ xc vout 0 cpart c=1u
 iload vout 0 pwl(0 1m 5u 1m 5.1u 0)
 * short outside the IP, a conductance ramped to 100 S over 100 ns
 * an ideal switch that snaps shut stalls the time step at some mismatch samples
-vctl ctl 0 pwl(0 0 5u 0 5.1u 1)
+* The ramp's inner corners are breakpoints, which keep the step below about 5 ns through the
+* onset under the 100 ns cap. Without them one mismatch draw at ss_cold failed its first step
+* after 5 us, and no shorter retry converged down to 1e-18 s.
+vctl ctl 0 pwl(0 0 5u 0 5.02u 0.2 5.04u 0.4 5.06u 0.6 5.08u 0.8 5.1u 1)
 bshort vout sn i=v(vout,sn)*100*v(ctl)
 vshort sn 0 0
 
