@@ -1319,6 +1319,34 @@ Short-circuit step cap
    with 100 ns, so the truncation-error control follows the ringing and the
    wider cap hides none of it.
 
+Short-circuit onset under the step cap
+   With the 100 ns cap alone, sample 70010 of ``signoff sim
+   signoff/weldo.toml short_circuit --corner ss_cold --samples 40 --seed 7``
+   stopped with "timestep too small" at 5 us (node vin), where the short
+   begins to close. Its first step after the onset did not converge, and no
+   shorter retry converged down to ngspice's floor of 1e-18 s. The same deck
+   with a 20 ns cap ran to 37.547 mA. The short's ramp now has a corner
+   every 20 ns on the same straight line. Each corner is a breakpoint, after
+   which ngspice limits the next step to at most a tenth of the span to the
+   following one, so sample 70010 crosses the onset in steps of 0.14 to
+   5.2 ns while the cap stays at 100 ns elsewhere. It then runs to 37.547
+   mA, and every run of that command (41), of the same command at ff_hot
+   (41) and of ``--corner ss_cold --samples 100 --seed 11`` (101) converges.
+   At tt the nominal run and the 20 samples give the same ishort_ma (39.6369
+   mA, and 38.50081 mA at mean - 3 sigma) and fast_threshold_ratio (1.063547
+   at mean - 3 sigma) as before, and ripple_pct moves by less than 1e-6 %.
+   The transient at tt takes 1181 time points and 4976 Newton iterations
+   against 1174 and 5000 with the cap alone, so the breakpoints cost no
+   time.
+
+   Two ways to shorten the bench were dropped. Ending the transient at 40 us
+   with the settled window at 25 to 40 us removed 200 of the 1181 time
+   points but no measurable time (24.1 against 23.6 s for the tt deck). The
+   DC sweep of the fast path's threshold takes about 40 % of the run at tt,
+   but FAST rises within 3 mV of VG there while the pass current moves by
+   0.22 mA/mV, so a 2 mV grid would move itrip by 0.03 mA and the 1 mV grid
+   stays.
+
 Model bench lines broken by warnings
    The model bench sent ngspice's standard error into the same log as its
    figure lines, and in one run at tt a resistor model's warning broke into
