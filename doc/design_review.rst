@@ -395,3 +395,17 @@ covers the fault in this project.
        disturbance at weldo_ret's tolerances), so the row stays in
        signoff/weldo.toml.
      - ret_disturb_mv at every corner; the recorded comparison run
+   * - DR-41
+     - The short-circuit bench's 100 ns step cap stalled at the short's
+       onset ("timestep too small" at 5 us, node vin) for one mismatch draw
+       in 120 (ss_cold, 40 samples of seed 7).
+     - medium
+     - The short's 100 ns ramp to 100 S has a breakpoint every 20 ns on the
+       same line, so the onset is crossed in steps of 0.14 to 5.2 ns under
+       the same cap; the failing draw runs to 37.547 mA, as with a 20 ns cap,
+       and the transient at tt takes the same number of points (design
+       notes, Short-circuit onset under the step cap).
+     - short_circuit rows; ``signoff sim signoff/weldo.toml short_circuit
+       --corner ss_cold --samples 100 --seed 11``: 101 of 101 runs, ishort_ma
+       34.27 to 38.65 mA at mean +/- 3 sigma, fast_threshold_ratio 1.064 to
+       1.147
