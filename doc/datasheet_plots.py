@@ -20,7 +20,7 @@ except ImportError:
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"
 CORNER = "tt"
-EXTRACTED = f"{CORNER}, weldo_ea, weldo_divider, weldo_pass and weldo_bias extracted"
+EXTRACTED = f"{CORNER}, the four drawn blocks extracted"
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small")
 
 
@@ -82,9 +82,11 @@ def simulate(bench, vectors, at=None, config="signoff/weldo.toml"):
         deck = (folder / "run.sp").read_text()
         if deck.count("\n.control\n") != 1 or deck.count("\n.endc\n") != 1:
             fail(f"{folder / 'run.sp'} has no single .control block")
+        # every vector stays saved, since some decks read a node before their transient, and the
+        # transient's plot is written, since some decks end in a DC sweep or a linearized copy
         listed = " ".join(vectors)
-        deck = deck.replace("\n.control\n", f"\n.control\nsave {listed}\n")
-        deck = deck.replace("\n.endc\n", f"\nset wr_singlescale\nset wr_vecnames\nwrdata plot.dat {listed}\n.endc\n")
+        deck = deck.replace("\n.control\n", f"\n.control\nsave all {listed}\n")
+        deck = deck.replace("\n.endc\n", f"\nsetplot tran1\nset wr_singlescale\nset wr_vecnames\nwrdata plot.dat {listed}\n.endc\n")
         (folder / "plot.sp").write_text(deck)
         (folder / "plot.dat").unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, env=environment,
