@@ -1391,12 +1391,24 @@ Flag stage left floating with EN low
    carries pA with EN low. The planted fault ilim_flag_not_parked removes
    that device again.
 
-VG pull-down too wide
+VG pull-down too strong
    A 2/0.45 um hv NMOS for XMVGOFF made the operating point fail in every
    bench with EN high: gmin and source stepping failed, the transient start
-   took over and left VOUT at 0.35 V. The device is 0.5/2 um, about 0.1 mA,
-   still several times the buffer's pull-ups while the bias is up and VG is
-   held.
+   took over and left VOUT at 0.35 V. At 0.5/2 um (about 0.1 mA) the benches
+   at tt converged, but the first clean-clone CI run with EN (commit
+   85ebdea, SIGNOFF FAIL) fell back to the transient start in 29 runs and 8
+   trim runs, nearly all at -40 C or without load: accuracy at -40 C at
+   every process corner, and at ss_cold the status, load regulation, loop
+   gain, hard short and 2 ns edge benches. The transient start stopped while
+   COUT was still charging at the limit (VOUT 0.31 to 0.39 V), so those runs
+   printed no figure, and the run took 211 CPU minutes. On eight of those
+   decks run as operating points alone, removing XMVGOFF, or replacing the
+   bias detector's rhigh by an ideal resistor, let every one converge, and
+   splitting that rhigh into segments or replacing it by a MOS reference
+   did not. XMVGOFF is now 0.5/20 um, about 10 uA, and all eight converge
+   directly. With the bias off only leakage pulls VG up, and an EN start
+   that released VG before the bias was up met every EN start row (Release
+   before the bias, a fault no row sees).
 
 Operating point with weldo off beside weldo_ret
    The EN decks started from an operating point with EN low. At ss_cold

@@ -8,12 +8,9 @@ from pathlib import Path
 
 import numpy
 
-try:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
-except ImportError:
-    sys.exit("psr_curves: /usr/bin/python3 has no matplotlib; install it with apt-get install python3-matplotlib")
+# the datasheet's plot script sets matplotlib up and stops with its hint where it is missing
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet_plots import pyplot
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc" / "plots"

@@ -41,9 +41,9 @@ XMINV1N RUN HOLDG VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMINV2P VGOFF RUN VIN VIN sg13_hv_pmos w=1u l=0.5u ng=1
 XMINV2N VGOFF RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* VG pull-down, about 0.1 mA, several times the buffer's pull-ups while the bias is up and VG is held
-* a 2 um wide device made the operating point fall back to a transient start in every bench
-XMVGOFF VG VGOFF VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
+* VG pull-down, about 10 uA; with the bias off only leakage pulls VG up
+* a stronger one made the operating point fall back to a transient start in the cold benches
+XMVGOFF VG VGOFF VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1
 
 XCW1 GS VSS cparasitic c=3f
 XCW2 OFF VSS cparasitic c=5f
