@@ -56,9 +56,10 @@ save v(vout) v(vref) i(vref) v(scale) v(vddd) v(done) v(status0) v(status1) v(st
 * ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. The status word is read from
 * settled levels, so the bench keeps the default of the other transient benches.
 set xtrtol=7
-* 200 ns leaves the adc bridge a sample in each 370 ns span beyond its thresholds, so no clock
-* edge is missed. The truncation-error control still sets the step at every load and short edge.
-tran 200n 360u
+* 100 ns caps the step in the quiet spans, and the truncation-error control sets it at every load
+* and short edge. With 200 ns the run at tt with VREF for 1.25 V stopped at 276 us (timestep too
+* small) in the clean-clone CI run at commit 21db0d9.
+tran 100n 360u
 meas tran vstart find v(vout) at=2u
 meas tran vref0 find v(vref) at=2u
 meas tran iref0 find i(vref) at=2u

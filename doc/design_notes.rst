@@ -1517,7 +1517,11 @@ CI time of the status, trim and accuracy benches
    point. At ss_cold the three runs took 233.1 CPU s and gave the words 127,
    33 and 33 (``signoff sim signoff/weldo.toml status --corner ss_cold -j
    2``), where the nine status runs of the CI run took 341 s each on
-   average.
+   average. In the clean-clone CI run at commit 21db0d9, with EN in, the
+   run at tt with VREF for 1.25 V stopped at 276 us with "timestep too
+   small" under the 200 ns cap, and ran to its rejection (word 33) under
+   100 ns, so the cap is back at 100 ns; the sine clock keeps most of the
+   saving (139 CPU s for that run).
 
    Every operating point of the trim and accuracy runs at tt failed its 100
    plain Newton iterations from the nodesets and went on to gmin stepping
