@@ -53,12 +53,10 @@ rte test_en_drv test_en 100
 + v(xdut.xcore.xilim.limit_out)=0 v(xdut.xcore.xilim.fast)=0 v(xdut.xcore.xilim.rs_tap)=0
 .control
 save v(vout) v(vref) i(vref) v(scale) v(vddd) v(done) v(status0) v(status1) v(status2) v(status3) v(status4) v(status5) v(status6)
-* ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. The status word is read from
-* settled levels, so the bench keeps the default of the other transient benches.
-set xtrtol=7
 * 100 ns caps the step in the quiet spans, and the truncation-error control sets it at every load
-* and short edge. With 200 ns the run at tt with VREF for 1.25 V stopped at 276 us (timestep too
-* small) in the clean-clone CI run at commit 21db0d9.
+* and short edge. ngspice's trtol stays at the 1 it takes with XSPICE devices: with trtol at 7 the
+* runs at tt stopped near 277 us (timestep too small) as VOUT closed on its set point after the
+* short, under a 200 ns cap and under 100 ns alike.
 tran 100n 360u
 meas tran vstart find v(vout) at=2u
 meas tran vref0 find v(vref) at=2u

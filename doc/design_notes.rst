@@ -1510,18 +1510,23 @@ CI time of the status, trim and accuracy benches
    period whose rising crossing is at 0.5 us, and the step cap is 200 ns,
    which leaves the adc bridge a sample in each 370 ns span beyond its
    thresholds. ngspice also lowers trtol from 7 to 1 in any deck with XSPICE
-   devices, and ``set xtrtol=7`` gives the bench the default of the other
-   transient benches. In a probe of the run at 1.20 V, VOUT at the end of
+   devices, and ``set xtrtol=7`` first gave the bench the default of the
+   other transient benches (taken out again, below). In a probe of the run at 1.20 V, VOUT at the end of
    each test step moved by at most 4 uV, and the sequencer's outputs moved
    by up to 0.26 us, because a clock edge is now seen at the next time
    point. At ss_cold the three runs took 233.1 CPU s and gave the words 127,
    33 and 33 (``signoff sim signoff/weldo.toml status --corner ss_cold -j
    2``), where the nine status runs of the CI run took 341 s each on
-   average. In the clean-clone CI run at commit 21db0d9, with EN in, the
-   run at tt with VREF for 1.25 V stopped at 276 us with "timestep too
-   small" under the 200 ns cap, and ran to its rejection (word 33) under
-   100 ns, so the cap is back at 100 ns; the sine clock keeps most of the
-   saving (139 CPU s for that run).
+   average. With EN in, the run at tt with VREF for 1.25 V stopped at
+   276 us with "timestep too small" in the clean-clone CI run at commit
+   21db0d9 (200 ns cap), and the run for 1.15 V at 277.7 us in the one at
+   4d80110 (100 ns cap), both as VOUT closed on its set point after the
+   short. The 1.15 V deck of that run ran to its rejection with the 100 ns
+   cap and trtol at the 1 that ngspice sets with XSPICE devices (127 CPU
+   s), and also with a 50 ns cap and trtol at 7 (142 s); so the bench sets
+   no trtol of its own and keeps the 100 ns cap. That deck set ran at tt
+   and ss_cold for 1.20 and 1.25 V gave the words 127 and 33 in 124 to
+   144 CPU s a run. The sine clock keeps most of the saving.
 
    Every operating point of the trim and accuracy runs at tt failed its 100
    plain Newton iterations from the nodesets and went on to gmin stepping
