@@ -14,7 +14,7 @@ divider's tap in steps of about 0.22 % over −3.3 to +3.3 %. Trimmed at 27 °C,
 3.3 V and 10 mA, VOUT stays within −4.5 to +8.7 mV of three times VREF over
 line, load and temperature (mean ± 3σ of 20 samples): the project's ±6 mV
 aim after trim is met below and missed above (Output trim). It is stable with an external ceramic capacitor
-of 0.47 to 1 µF and draws 96 µA with the test block off.
+of 0.47 to 1 µF and draws 98 µA with the test block off and EN high.
 
 The pass device is an hv NMOS source follower, so VOUT is a low-impedance
 node at every frequency and the output capacitor sets the loop's dominant
@@ -506,7 +506,12 @@ Electrical characteristics
 Every figure below was made by ``signoff run signoff/weldo.toml`` inside
 ``.ci/run``, in a fresh clone of the project at commit 5e65cdf with an empty
 HOME, and is the
-worst over the corners that the row runs at. "Extracted core" means that
+worst over the corners that the row runs at. The clean-clone CI run at
+commit d0139f0, with EN in, meets every row of the table except
+trimmed_err_high (8.78 mV at ff_hot, out of reach as before) and the
+stretch aim psr_20ma_stretch (58.43 dB at ff_hot, as before); its figures
+are in the README, and among them the quiescent current reads 98.28 µA at
+tt, with EN high, where the table gives 96.06 µA. "Extracted core" means that
 weldo_bias, weldo_ea, weldo_divider and weldo_pass are simulated from their drawn layout,
 extracted with capacitance (weldo_pass with its parallel fingers merged into nine instances
 since commit 29fb016; design notes, Pass fingers merged), and the other blocks from their schematics with
@@ -822,6 +827,92 @@ The hard-short figures are the worse of 0.47 and 1 µF from the whole run
 weldo_divider and weldo_pass extracted. Before the fast path the same short
 drew 1063 mA and stayed above 60 mA for 1.72 µs at tt.
 
+A load edge of 2 ns from 0 or 0.1 mA to 20 mA, as a processor core draws,
+lets VOUT dip by at most 9.42 mV (edge_undershoot, at most 20 mV, every
+corner with 0.47 and 1 µF). The dip falls within a nanosecond of the edge,
+where the capacitor's 0.5 nH rings with VOUT's few picofarads, so it is the
+same with both capacitors. The edge also lifts FAST, the fast path's
+comparator output, because the sense drain lags the pass current; its peak
+is 0.34 V at tt, 0.04 V at ss_cold and 0.17 V at ff_hot with 0.47 µF from
+0 mA, and under 3 mV with 1 µF, so the pull-down stays off. The figures
+come from the CI run at commit d0139f0.
+
+Enable and modes
+----------------
+
+EN is driven by the always-on domain at VRET levels and is pulled down
+inside, so an open EN reads low. With EN low the main regulator switches its
+bias off and holds its pass gate at VSS; VOUT falls to 0 V through its load,
+and weldo_ret holds the retention domain. EN high starts the bias, and the
+pass gate is released once the bias has reached about half its value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - EN
+     - Main regulator
+     - Retention regulator
+   * - Run
+     - high
+     - VOUT at 1.20 V, 0 to 20 mA
+     - VRET at 1.20 V, 0 to 1 mA
+   * - Retention
+     - low or open
+     - off, VOUT falls to 0 V, under 1 µA from VIN
+     - VRET at 1.20 V, 0 to 1 mA
+
+An EN start charges a discharged COUT at full VIN, so it meets the
+hard-short targets, and the current limit and its fast path bound it. The
+rows run both regulators on one board, sharing VIN through 0.2 Ω and VREF
+through 1 kΩ, with weldo_ret at 100 pF and 100 µA and weldo at 0.1 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - en_off_current, VIN current with EN low
+     - 0.0036 µA
+     - 0.0026 µA
+     - 0.048 µA
+     - ≤ 1 µA at tt
+   * - en_start_peak, averaged over 50 ns
+     - 51.2 mA
+     - 46.3 mA
+     - 59.8 mA
+     - ≤ 150 mA
+   * - en_start_excess, above 60 mA
+     - 0
+     - 0
+     - 0
+     - ≤ 0.5 µs
+   * - en_start_overshoot, peak VOUT
+     - 1.200 V
+     - 1.200 V
+     - 1.201 V
+     - ≤ 1.30 V
+   * - en_start_settles, 130 µs after EN
+     - 0.72 mV
+     - 0.81 mV
+     - 0.87 mV
+     - ≤ 30 mV
+   * - ret_disturb_mv, largest move of VRET
+     - 0.65 mV
+     - 1.29 mV
+     - 0.91 mV
+     - ≤ 20 mV
+
+The figures are the worse of 0.47 and 1 µF from the whole run ``signoff run
+signoff/weldo.toml`` in the clean-clone CI run at commit d0139f0.
+en_off_current is judged at tt; the bench prints it at every corner.
+ret_disturb_mv is the largest move of VRET while weldo is enabled, stepped
+from 0.1 to 20 mA in 100 ns and back, shorted through 10 mΩ for 30 µs and
+disabled.
+
 Characteristics without a limit
 -------------------------------
 
@@ -1015,10 +1106,10 @@ caught by ret_undershoot_mv.
 Typical characteristics
 -----------------------
 
-The plots are made by ``make plots`` (doc/datasheet_plots.py) at tt. The
-committed pictures come from a run with weldo_ea and weldo_divider extracted,
-made before the fast current-limit path and the drawn pass device, and were
-not made again since.
+The plots are made by ``make plots`` (doc/datasheet_plots.py) at tt, with
+weldo_ea, weldo_divider, weldo_pass and weldo_bias extracted and EN in; the
+committed pictures come from that run on the tree of commit 62a6e22. Each plot names
+its corner and the drawn blocks in its title.
 
 .. figure:: plots/psr.png
 
@@ -1037,6 +1128,11 @@ not made again since.
 
    Start-up from a 10 µs VIN ramp with 0.47 and 1 µF.
 
+.. figure:: plots/en_start.png
+
+   EN start into a discharged COUT with 0.47 and 1 µF, beside weldo_ret
+   holding VRET on the same VIN and VREF.
+
 .. figure:: plots/short_recovery.png
 
    Current limit with VOUT shorted outside the IP, and the test short with
@@ -1045,6 +1141,15 @@ not made again since.
 .. figure:: plots/status.png
 
    The whole test sequence through the sequencer, with VREF set for 1.20 V.
+
+The PSR curves below run the psr_sweep bench at every corner with 1 and
+20 mA and 0.47 and 1 µF (``make psr_curves``, on the tree of commit
+f04761e, with EN in). Between 1 and 5 MHz at 20 mA the rejection falls
+to 31.2 dB with 0.47 µF and 38.0 dB with 1 µF at ss_cold, where the pass
+gate's buffer peaks; the repair of that peak is open (``signoff/pending``,
+psr_broadband).
+
+.. include:: psr_curves.rst
 
 Model
 -----

@@ -640,7 +640,7 @@ With EN low, OFF is high and
   cannot start the beta multiplier,
 * the keeper XMKEEP (0.45/20 um hv NMOS) pulls EN down, so an open EN reads
   low, and a driver lifts EN against about 5 uA until OFF lets go,
-* RUN is low, so XMVGOFF (0.5/2 um hv NMOS, about 0.1 mA) holds VG at VSS
+* RUN is low, so XMVGOFF (0.5/20 um hv NMOS, about 10 uA) holds VG at VSS
   and XMFOFF parks weldo_ilim's flag gain stage high.
 
 RUN rises only when EN is high and the bias is up. A 1:2 copy of IB_START
@@ -680,7 +680,10 @@ once weldo_ret has settled. en_off_current averages weldo's VIN current
 over the 10 us before EN rises. ret_disturb_mv takes the largest move of
 VRET, from its value just before EN rises, while weldo is enabled, stepped
 from 0.1 to 20 mA and back, shorted through 10 mohm for 30 us and
-disabled.
+disabled. In the clean-clone CI run at commit d0139f0 weldo drew 0.0036,
+0.0026 and 0.048 uA from VIN with EN low at tt, ss_cold and ff_hot, the EN
+start peaked at 51.2, 46.3 and 59.8 mA (never above 60 mA for 50 ns) and
+VRET moved by at most 0.65, 1.29 and 0.91 mV.
 
 Planted faults
 --------------

@@ -382,8 +382,13 @@ covers the fault in this project.
      - CI's budget was spent: 182 CPU minutes on a clean clone before EN and
        its rows.
      - medium
-     - See the README for the clean-clone run's CPU minutes, wall time and
-       slowest bench after this pass.
+     - Open. The status bench's clock is a sine, the trim and accuracy
+       decks skip plain Newton and sweep coarser, and the EN start caps its
+       step at 100 ns in place of 10 ns (design notes, CI time of the
+       status, trim and accuracy benches). With the EN start, VRET
+       disturbance and 2 ns edge rows added, the clean-clone run at commit
+       d0139f0 took 161 CPU minutes and 1346 s: the wall time holds, the
+       CPU budget is still 11 minutes over.
      - CI's CPU minutes and wall time in the README
    * - DR-39
      - ret_disturb_mv in signoff/weldo.toml runs at weldo's abstol of

@@ -70,9 +70,9 @@ that start as it bounds a hard short.
 
 The datasheet, doc/datasheet.rst, lists every row of the specification with
 its limit, its worst figure, the corner where it falls and whether it comes
-from the model, the transistors or the routed sequencer. Its figures come
-from the whole run `signoff run signoff/weldo.toml` that `.ci/run` makes in a
-fresh clone with an empty HOME. That run ends in SIGNOFF OPEN: every row of
+from the model, the transistors or the routed sequencer. The table below
+comes from the whole run `signoff run signoff/weldo.toml` that `.ci/run`
+made in a fresh clone of commit d0139f0 with an empty HOME. That run ends in SIGNOFF OPEN: every row of
 the specification is met, and the one row that misses, the project's
 trimmed_err_high, stands on `signoff/pending` with its best figure and the
 records of three attempts that show it out of reach. weldo_bias, weldo_ea,
@@ -82,26 +82,31 @@ estimated wire loads.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 7.86, −11.43 mV | ss_cold 105 °C, ff_hot −40 °C |
+| output_error_high, output_error_low (mean ± 3σ, 20 samples) | ±30 mV | 7.59, −11.31 mV | ss_cold 105 °C, ff_hot −40 °C |
 | load_regulation (0 to 20 mA, 3.0 V) | ≤ 15 mV | 5.45 mV | ff_hot |
 | psr_1ma, psr_20ma (100 kHz, 1 µF) | ≥ 45 dB | 60.13, 58.43 dB | ff_hot |
 | undershoot (0.1 to 20 mA in 1 µs) | ≤ 80 mV | 5.85 mV | ff_hot |
-| short_circuit, short_circuit_3sigma | 30 to 60 mA | 35.53 to 44.79 mA | ss_cold |
+| short_circuit, short_circuit_3sigma | 30 to 60 mA | 35.53 to 44.79 mA | ss_cold, ff_hot |
 | status_accepts_1v20, status_rejects_1v15, status_rejects_1v25 | accepted, rejected | as required | every corner |
-| quiescent (test block off) | ≤ 120 µA | 96.06 µA | tt |
+| quiescent (test block off, EN high) | ≤ 120 µA | 98.28 µA | tt |
 | phase_margin (0.47 and 1 µF, 0 to 20 mA) | ≥ 45° | 59.5° | tt, 0.47 µF, 20 mA |
-| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.201 V, 1.59 mV, 16.8 µs | ff_hot |
+| startup_overshoot, startup_settles, bias_startup | 1.30 V, 30 mV, 20 µs | 1.201 V, 1.59 mV, 16.9 µs | ff_hot |
 | function_typical, function | ≤ 30 mV | 5.04 mV (tt), 5.04 mV | tt |
 | model_psr_agreement | ≤ 3 dB | 0.098 dB | ff_hot |
 | hard_short_peak, hard_short_excess (10 mΩ short, 0 and 20 mA, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 107.5 mA, 0.341 µs | ss_cold, 20 mA |
-| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.063 to 1.145 | ss_cold, ff_hot |
+| fast_threshold_ratio (mean ± 3σ, 20 samples) | 1.05 to 1.16 | 1.071 to 1.144 | ff_hot |
 | logic_bench, logic_reset | 0 | 0, 0 | RTL |
 | flow_routed, flow_setup, flow_hold | 0, ≥ 0, ≥ 0 | 0, 748.6 ns, 0.115 ns | slow, fast |
-| trimmed_err_high (after trim, mean + 3σ, 20 samples) | ≤ 6 mV | 8.99 mV, missed, out of reach | tt |
-| trimmed_err_low (after trim, mean − 3σ, 20 samples) | ≥ −6 mV | −4.43 mV | ss_cold |
+| trimmed_err_high (after trim, mean + 3σ, 20 samples) | ≤ 6 mV | 8.78 mV, missed, out of reach | ff_hot |
+| trimmed_err_low (after trim, mean − 3σ, 20 samples) | ≥ −6 mV | −4.03 mV | tt |
 | trim_step_min, trim_step_max (in 2.4 mV steps) | 0.5 to 1.5 | 0.988, 1.142 | ss_cold, ff_hot |
 | trim_range_low, trim_range_high | ≤ −3.0 %, ≥ +3.0 % | −3.27, +3.27 % | ss_cold |
 | startup_overshoot_vddd_absent, startup_settles_vddd_absent | 1.30 V, 30 mV | 1.201 V, 1.59 mV | ff_hot |
+| en_off_current (EN low, VIN current) | ≤ 1 µA at tt | 0.0036 µA (0.0026 at ss_cold, 0.048 at ff_hot) | tt |
+| en_start_peak, en_start_excess (EN start into a discharged COUT, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 59.8 mA, 0 µs | ff_hot |
+| en_start_overshoot, en_start_settles | ≤ 1.30 V, ≤ 30 mV | 1.201 V, 0.87 mV | ff_hot |
+| ret_disturb_mv (VRET while weldo is enabled, stepped, shorted and disabled) | ≤ 20 mV | 1.29 mV | ss_cold |
+| edge_undershoot (2 ns edge from 0 and 0.1 mA to 20 mA, 0.47 and 1 µF) | ≤ 20 mV | 9.42 mV | ss_cold |
 
 weldo_ret's configuration, signoff/weldo_ret.toml, holds the project's rows
 for the retention regulator and ends in SIGNOFF PASS in the same CI run (at
@@ -147,27 +152,25 @@ machines, which judges every row of `signoff/weldo.limits.toml` over corners
 and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` took 1431 s (23 min 51 s) on 8 cores in a fresh clone of commit
-cb0760f with an empty HOME, of which the whole-circuit configuration's spec
-check took 1291 s and its planted faults 126 s; the drawn blocks'
-configurations, weldo_ret's (spec 165 s, faults 32 s) and the project's
-178 tests (300 s on `pytest -n auto`) run beside it. The whole-circuit
-benches simulate the extracted bias, amplifier, divider (with its 62-switch
-trim tree and decoder) and pass device, whose 161 extracted fingers `make
-layout` merges into nine instances with m (design notes, Pass fingers
-merged). The slowest bench is status, whose nine runs took up to 249 s each
-inside that CI run (from each run folder's deck and log times under
-build/signoff/weldo/spec/status), because the sequencer runs through
-d_cosim for 360 µs of transient; status, accuracy (180 runs) and trim (63
-runs, up to 122 s each) took 65 % of the 9,136 s that the spec check's runs
-took by the same reckoning, and weldo_ret's runs took 1,088 s. The clean-clone runs at commits 6d6cf86 and
-d1039b4, whose circuits, benches and configurations are those of cb0760f
-(d1039b4 rewords a comment and the planted fault's context with it), took
-1478 and 1433 s and gave the same figures. A 2-core machine needs roughly an hour and a half. The CI run at commit 5e65cdf,
-before weldo_ret, took 1587 s, and the one at 65ee345 took 2932 s before
-the changes in the design notes (CI time mended). The trim end-code sweep
-(`make trim_ends`) took 22 min 52 s on 8 cores at commit 7289c7c and runs
-outside CI.
+`.ci/run` took 1346 s (22 min 26 s) of wall time and 161 CPU minutes of
+user time (9666 s, and 106 s of system time, from `/usr/bin/time -v
+.ci/run`) on 8 cores in a fresh clone of commit d0139f0 with an empty HOME.
+That is over the 150 CPU minutes that a 2-core machine can finish within
+its 120 minutes (design review, DR-38): the pass cut the status, trim and
+accuracy benches, and added the EN start, VRET disturbance and 2 ns edge
+rows. Inside that run the whole-circuit configuration's spec check took
+1181 s and its planted faults 152 s; the drawn blocks' configurations,
+weldo_ret's and the project's 197 tests (225 s on `pytest -n auto`) run
+beside it. By the timestamps of each run folder under
+build/signoff/weldo/spec, the slowest bench is accuracy (180 runs, 1736 s
+in all), then short_circuit (63 runs, 1624 s), trim (63 runs, 1504 s, up
+to 124 s a run) and status (9 runs, 1314 s, up to 166 s a run). The
+whole-circuit benches simulate the extracted bias, amplifier, divider (with
+its 62-switch trim tree and decoder) and pass device, whose 161 extracted
+fingers `make layout` merges into nine instances with m (design notes,
+Pass fingers merged). The trim end-code sweep (`make trim_ends`) took
+22 min 52 s on 8 cores at commit 7289c7c and runs outside CI; its EN start
+part is recorded in the design notes.
 
 ## Set-up and use
 
@@ -184,6 +187,7 @@ make function    # the main job: the whole circuit with a toggling load at the t
 make ret_function  # the retention regulator with its domain's load toggling at the typical corner
 make test        # the project's tests, as CI runs them
 make psr_sweep   # PSR from 10 Hz to 10 MHz at 20 mA, ss_cold; not run in CI
+make psr_curves  # PSR from 10 Hz to 10 MHz at 1 and 20 mA, 0.47 and 1 uF, every corner, into doc/; not run in CI
 make noise       # output noise at 1 and 20 mA at every corner, with its five largest sources; not run in CI
 make layout      # weldo_bias, weldo_ea, weldo_divider and weldo_pass drawn by Magic into build/layout/, and
                  # the pass device's extraction with its parallel fingers merged (build/extracted/)
