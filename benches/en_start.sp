@@ -57,7 +57,5 @@ if $guard
   echo "vout_peak_v = $vpeak"
   echo "settle_error_mv = $err"
 end
-* back to the transient's own plot, for anything written after this block
-setplot tran1
 .endc
 .end

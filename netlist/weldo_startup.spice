@@ -12,7 +12,7 @@ XMDET GS VOUT VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 * holds stage 2's input low, small drain keeps the n1 pole clear
 XMHOLD HOLD GS VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* EN at VIN levels, OFF high while EN is low
+* EN at VRET levels, OFF at VIN levels and high while EN is low
 * two 40 um pull-ups, about 0.55 uA while EN is high and nothing while it is low
 XMOFFU1 OFFU VSS VIN VIN sg13_hv_pmos w=0.5u l=40u ng=1
 XMOFFU2 OFF VSS OFFU VIN sg13_hv_pmos w=0.5u l=40u ng=1
