@@ -828,14 +828,16 @@ weldo_divider and weldo_pass extracted. Before the fast path the same short
 drew 1063 mA and stayed above 60 mA for 1.72 µs at tt.
 
 A load edge of 2 ns from 0 or 0.1 mA to 20 mA, as a processor core draws,
-lets VOUT dip by at most 9.42 mV (edge_undershoot, at most 20 mV, every
-corner with 0.47 and 1 µF). The dip falls within a nanosecond of the edge,
-where the capacitor's 0.5 nH rings with VOUT's few picofarads, so it is the
-same with both capacitors. The edge also lifts FAST, the fast path's
-comparator output, because the sense drain lags the pass current; its peak
-is 0.34 V at tt, 0.04 V at ss_cold and 0.17 V at ff_hot with 0.47 µF from
-0 mA, and under 3 mV with 1 µF, so the pull-down stays off. The figures
-come from the CI run at commit d0139f0.
+lets VOUT dip by at most 9.42 mV with the capacitor on the VOUT pad, so that
+its 0.5 nH is the only inductance between them (edge_undershoot, at most
+20 mV, every corner with 0.47 and 1 µF). Inductance between VOUT and the
+capacitor (bond wire, package, trace) adds to the dip. The dip falls within
+a nanosecond of the edge, where the capacitor's 0.5 nH rings with VOUT's few
+picofarads, so it is the same with both capacitors. The edge also lifts
+FAST, the fast path's comparator output, because the sense drain lags the
+pass current; its peak is 0.34 V at tt, 0.04 V at ss_cold and 0.17 V at
+ff_hot with 0.47 µF from 0 mA, and under 3 mV with 1 µF, so the pull-down
+stays off. The figures come from the CI run at commit d0139f0.
 
 Enable and modes
 ----------------

@@ -106,7 +106,7 @@ estimated wire loads.
 | en_start_peak, en_start_excess (EN start into a discharged COUT, 0.47 and 1 µF) | ≤ 150 mA, ≤ 0.5 µs | 59.8 mA, 0 µs | ff_hot |
 | en_start_overshoot, en_start_settles | ≤ 1.30 V, ≤ 30 mV | 1.201 V, 0.87 mV | ff_hot |
 | ret_disturb_mv (VRET while weldo is enabled, stepped, shorted and disabled) | ≤ 20 mV | 1.29 mV | ss_cold |
-| edge_undershoot (2 ns edge from 0 and 0.1 mA to 20 mA, 0.47 and 1 µF) | ≤ 20 mV | 9.42 mV | ss_cold |
+| edge_undershoot (2 ns edge from 0 and 0.1 mA to 20 mA, 0.47 and 1 µF, capacitor on the VOUT pad) | ≤ 20 mV | 9.42 mV | ss_cold |
 
 weldo_ret's configuration, signoff/weldo_ret.toml, holds the project's rows
 for the retention regulator and ends in SIGNOFF PASS in the same CI run (at
